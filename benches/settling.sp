@@ -1,0 +1,47 @@
+full-scale code steps, rising and falling, each held 3 us
+.include $ROOT/cells/shodac.spice
+.include $ROOT/cells/sequencer_cosim.spice
+.include $ROOT/benches/fixture.spice
+
+vpa pa_source 0 1.0
+
+* code 0, then 1023 latched at 520.83 ns, then 0 latched at 3520.83 ns
+vcode0 code0_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode1 code1_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode2 code2_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode3 code3_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode4 code4_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode5 code5_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode6 code6_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode7 code7_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode8 code8_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+vcode9 code9_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
+
+.ic v(xdut.vint)=0.3 v(xdut.sum)=0.3 v(xdut.vref)=0.8
+
+* keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1 and so double the run time
+.option xtrtol=7
+
+.control
+set num_threads=1
+save i(vpa)
+tran 1n 6532n
+
+* final values: the last update before each following step
+meas tran rise_final avg i(vpa) from=3281.25n to=3531.25n
+meas tran fall_final avg i(vpa) from=6281.25n to=6531.25n
+
+* window from 1.5 us after each latch to the end of its hold
+meas tran rise_high max i(vpa) from=2020.833n to=3531.25n
+meas tran rise_low min i(vpa) from=2020.833n to=3531.25n
+meas tran fall_high max i(vpa) from=5020.833n to=6531.25n
+meas tran fall_low min i(vpa) from=5020.833n to=6531.25n
+
+let rise_error = 100 * max(abs(rise_high - rise_final), abs(rise_low - rise_final)) / 20m
+let fall_error = 100 * max(abs(fall_high - fall_final), abs(fall_low - fall_final)) / 20m
+echo "rising step: final $&rise_final A"
+echo "falling step: final $&fall_final A"
+echo "error_pct = $&rise_error"
+echo "error_pct = $&fall_error"
+.endc
+.end

@@ -1,0 +1,7 @@
+.include dac.spice
+.include integrator.spice
+
+.subckt core VDD VSS CLK BIT SHARE XFER RST VREF VCM VINT VINTFB SUM IB
+xdac VDD VSS CLK BIT SHARE XFER RST VREF VINTFB SUM xf rs dac
+xint VDD VSS VCM VINT VINTFB SUM IB xf rs integrator
+.ends core

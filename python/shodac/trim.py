@@ -1,0 +1,38 @@
+import math
+
+TRIM_BASE = 0.88
+TRIM_STEP = 0.016
+TRIM_CODES = 16
+DEFAULT_CODE = 8
+
+
+def scale(code):
+    if not 0 <= code < TRIM_CODES or int(code) != code:
+        raise ValueError(f"trim code {code} is outside 0..{TRIM_CODES - 1}")
+    return TRIM_BASE + TRIM_STEP * code
+
+
+def ideal_code(fs_ma, code, target_ma=20.0):
+    """Trim code, as a real number, that brings a full scale measured at `code` to the target.
+
+    The full scale is proportional to R_ref, which scales as 0.88 + 0.016 x code."""
+    if not isinstance(fs_ma, (int, float)) or not math.isfinite(fs_ma) or fs_ma <= 0:
+        raise ValueError(f"full scale {fs_ma!r} mA is not a positive number")
+    wanted = scale(code) * target_ma / fs_ma
+    return (wanted - TRIM_BASE) / TRIM_STEP
+
+
+def choose(fs_ma, code, target_ma=20.0):
+    """Nearest trim code; a full scale that no code can reach is an error."""
+    exact = ideal_code(fs_ma, code, target_ma)
+    if exact < -0.5 or exact > TRIM_CODES - 0.5:
+        raise ValueError(
+            f"full scale {fs_ma:.3f} mA at code {code} needs trim {exact:.2f}, outside 0..{TRIM_CODES - 1}")
+    return int(min(TRIM_CODES - 1, max(0, math.floor(exact + 0.5))))
+
+
+def nearest(measured, target_ma=20.0):
+    """Of {code: full scale in mA}, the code whose full scale lies nearest the target."""
+    if not measured:
+        raise ValueError("no trim runs to choose from")
+    return min(sorted(measured), key=lambda code: abs(measured[code] - target_ma))
