@@ -49,6 +49,8 @@ rdc vint sum 1g
 
 .control
 set num_threads=1
+* vdac is read to 0.1 lsb, which the default reltol does not reach
+option reltol=1e-4
 save v(vint) v(xcore.xdac.vdac) v(xcore.xdac.c1top) i(vsupply) i(vref_source)
 tran 0.1n 1531n
 
@@ -56,42 +58,36 @@ tran 0.1n 1531n
 meas tran vdac1 find v(xcore.xdac.vdac) at=244.583n
 meas tran c1left1 find v(xcore.xdac.c1top) at=249.700n
 meas tran vintend1 find v(vint) at=260.317n
-meas tran vintlate1 find v(vint) at=259.317n
 meas tran vinthold1 find v(vint) at=270.533n
 meas tran vintlow1 min v(vint) from=260.417n to=270.833n
 meas tran vintbefore1 find v(vint) at=244.583n
 meas tran vdac2 find v(xcore.xdac.vdac) at=494.583n
 meas tran c1left2 find v(xcore.xdac.c1top) at=499.700n
 meas tran vintend2 find v(vint) at=510.317n
-meas tran vintlate2 find v(vint) at=509.317n
 meas tran vinthold2 find v(vint) at=520.533n
 meas tran vintlow2 min v(vint) from=510.417n to=520.833n
 meas tran vintbefore2 find v(vint) at=494.583n
 meas tran vdac3 find v(xcore.xdac.vdac) at=744.583n
 meas tran c1left3 find v(xcore.xdac.c1top) at=749.700n
 meas tran vintend3 find v(vint) at=760.317n
-meas tran vintlate3 find v(vint) at=759.317n
 meas tran vinthold3 find v(vint) at=770.533n
 meas tran vintlow3 min v(vint) from=760.417n to=770.833n
 meas tran vintbefore3 find v(vint) at=744.583n
 meas tran vdac4 find v(xcore.xdac.vdac) at=994.583n
 meas tran c1left4 find v(xcore.xdac.c1top) at=999.700n
 meas tran vintend4 find v(vint) at=1010.317n
-meas tran vintlate4 find v(vint) at=1009.317n
 meas tran vinthold4 find v(vint) at=1020.533n
 meas tran vintlow4 min v(vint) from=1010.417n to=1020.833n
 meas tran vintbefore4 find v(vint) at=994.583n
 meas tran vdac5 find v(xcore.xdac.vdac) at=1244.583n
 meas tran c1left5 find v(xcore.xdac.c1top) at=1249.700n
 meas tran vintend5 find v(vint) at=1260.317n
-meas tran vintlate5 find v(vint) at=1259.317n
 meas tran vinthold5 find v(vint) at=1270.533n
 meas tran vintlow5 min v(vint) from=1260.417n to=1270.833n
 meas tran vintbefore5 find v(vint) at=1244.583n
 meas tran vdac6 find v(xcore.xdac.vdac) at=1494.583n
 meas tran c1left6 find v(xcore.xdac.c1top) at=1499.700n
 meas tran vintend6 find v(vint) at=1510.317n
-meas tran vintlate6 find v(vint) at=1509.317n
 meas tran vinthold6 find v(vint) at=1520.533n
 meas tran vintlow6 min v(vint) from=1510.417n to=1520.833n
 meas tran vintbefore6 find v(vint) at=1494.583n
@@ -122,18 +118,22 @@ let update_err_pct_5 = 1000*(vinthold5 - pred5)
 let update_err_pct_6 = 1000*(vinthold6 - pred6)
 print update_err_pct_2 update_err_pct_3 update_err_pct_4 update_err_pct_5 update_err_pct_6
 
-* transfer settling, the move in the last 1 ns of phi2 against the step
-let settle_pct_3 = 100*abs(vintend3 - vintlate3)/abs(vintend3 - vintbefore3)
-let settle_pct_5 = 100*abs(vintend5 - vintlate5)/abs(vintend5 - vintbefore5)
-let settle_pct_6 = 100*abs(vintend6 - vintlate6)/abs(vintend6 - vintbefore6)
-print settle_pct_3 settle_pct_5 settle_pct_6
+* transfer settling, the part of the update error that scales with the step
+let step3 = vinthold3 - vintbefore3
+let step4 = vinthold4 - vintbefore4
+let step6 = vinthold6 - vintbefore6
+let settle_pct_3 = 100*(vinthold3 - pred3 - vinthold2 + pred2)/step3
+let settle_pct_4 = 100*(vinthold4 - pred4 - vinthold2 + pred2)/step4
+let settle_pct_6 = 100*(vinthold6 - pred6 - vinthold2 + pred2)/step6
+print settle_pct_3 settle_pct_4 settle_pct_6
 
-* the dip in vint as the transfer switches open, and the end of phi2 against the held value
+* vint at the end of phi2 against the held value, and the dip as the transfer switches open
+let phi2_end_mv_3 = 1000*(vintend3 - vinthold3)
+let phi2_end_mv_4 = 1000*(vintend4 - vinthold4)
+let phi2_end_mv_6 = 1000*(vintend6 - vinthold6)
 let dip_mv_3 = 1000*(vinthold3 - vintlow3)
 let dip_mv_6 = 1000*(vinthold6 - vintlow6)
-let release_mv_3 = 1000*(vinthold3 - vintend3)
-let release_mv_6 = 1000*(vinthold6 - vintend6)
-print dip_mv_3 dip_mv_6 release_mv_3 release_mv_6
+print phi2_end_mv_3 phi2_end_mv_4 phi2_end_mv_6 dip_mv_3 dip_mv_6
 
 * supply and reference current over the last update
 meas tran idd_avg avg i(vsupply) from=1281.25n to=1531.25n

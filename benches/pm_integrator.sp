@@ -14,12 +14,14 @@ rxfer xfer_source xfer 1k
 vrst rst_source 0 0
 rrst rst_source rst 1k
 
-* reference and bias stand-ins until the bias cell exists
+* vcm and the integrator bias current from bench stand-ins of the bias cell
+* with the bias cell itself the operating point needs gmin stepping, which flips the latches
+ivcm vdd vcm 5u
+rvcm vcm 0 60k
+cvcm vcm 0 10p
+iint ib 0 5u
 vref_source vref_raw 0 0.8
 rref vref_raw vref 10
-ivcm vdd vcm 5u
-rcm vcm 0 60k
-iint ib 0 5u
 
 xcore vdd 0 clk bit share xfer rst vref vcm vint vintfb sum ib core
 
@@ -29,7 +31,7 @@ cload vint 0 75f
 * 1 gohm gives sum a dc path, and its local loop fades below 100 khz
 rdc vint sum 1g
 
-* tian probe between the opa output and the feedback plates
+* tian probe between the ota output and the feedback plates
 vprobe vintfb vint dc 0 ac 0
 iprobe 0 vint dc 0 ac 0
 

@@ -27,21 +27,7 @@ set num_threads=1
 save i(vpa)
 tran 1n 6532n
 
-* final values: the last update before each following step
-meas tran rise_final avg i(vpa) from=3281.25n to=3531.25n
-meas tran fall_final avg i(vpa) from=6281.25n to=6531.25n
-
-* window from 1.5 us after each latch to the end of its hold
-meas tran rise_high max i(vpa) from=2020.833n to=3531.25n
-meas tran rise_low min i(vpa) from=2020.833n to=3531.25n
-meas tran fall_high max i(vpa) from=5020.833n to=6531.25n
-meas tran fall_low min i(vpa) from=5020.833n to=6531.25n
-
-let rise_error = 100 * max(abs(rise_high - rise_final), abs(rise_low - rise_final)) / 20m
-let fall_error = 100 * max(abs(fall_high - fall_final), abs(fall_low - fall_final)) / 20m
-echo "rising step: final $&rise_final A"
-echo "falling step: final $&fall_final A"
-echo "error_pct = $&rise_error"
-echo "error_pct = $&fall_error"
+* error against the settled waveform is taken by python/shodac/settling.py
+wrdata settling.txt i(vpa)
 .endc
 .end

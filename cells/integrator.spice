@@ -1,4 +1,4 @@
-.subckt integrator VDD VSS VCM VINT VINTFB SUM IB XF RS
+.subckt integrator VDD VSS VCM VINT VINTFB SUM IB TRANSFER RESET
 
 * bias from the 5 ua sunk at ib
 * wide units keep the pfet_01v8 threshold and saturation voltage low at 1.62 v
@@ -44,31 +44,31 @@ xpout8 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xpout9 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* 0.35 pf with 0.15 ms of input gm crosses near 60 mhz at typical
-xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* 0.37 pf with 0.15 ms of input gm crosses near 70 mhz at typical
+xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 * bottom-plate parasitic estimate, 2% of cc
-ccbot VINT VSS 7f
-* 6.7 kohm puts the zero in the left half plane, ahead of the output pole
-* ten segments carry the poly area capacitance, 0.35 ff each
-xrz1 first rz1 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz2 rz1 rz2 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz3 rz2 rz3 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz4 rz3 rz4 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz5 rz4 rz5 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz6 rz5 rz6 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz7 rz6 rz7 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz8 rz7 rz8 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz9 rz8 rz9 sky130_fd_pr__res_generic_po w=0.5 l=7
-xrz10 rz9 zero sky130_fd_pr__res_generic_po w=0.5 l=7
-crz1 rz1 VSS 0.35f
-crz2 rz2 VSS 0.35f
-crz3 rz3 VSS 0.35f
-crz4 rz4 VSS 0.35f
-crz5 rz5 VSS 0.35f
-crz6 rz6 VSS 0.35f
-crz7 rz7 VSS 0.35f
-crz8 rz8 VSS 0.35f
-crz9 rz9 VSS 0.35f
+ccbot VINT VSS 7.5f
+* 5.8 kohm puts the zero in the left half plane, ahead of the output pole
+* ten segments carry the poly area capacitance, 0.3 ff each
+xrz1 first rz1 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz2 rz1 rz2 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz3 rz2 rz3 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz4 rz3 rz4 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz5 rz4 rz5 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz6 rz5 rz6 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz7 rz6 rz7 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz8 rz7 rz8 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz9 rz8 rz9 sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz10 rz9 zero sky130_fd_pr__res_generic_po w=0.5 l=6
+crz1 rz1 VSS 0.3f
+crz2 rz2 VSS 0.3f
+crz3 rz3 VSS 0.3f
+crz4 rz4 VSS 0.3f
+crz5 rz5 VSS 0.3f
+crz6 rz6 VSS 0.3f
+crz7 rz7 VSS 0.3f
+crz8 rz8 VSS 0.3f
+crz9 rz9 VSS 0.3f
 
 * cf, sixteen 250 ff units, top plates on sum
 xcf1 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -90,41 +90,42 @@ xcf16 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 ccfbot VINTFB VSS 80f
 
 * cl, twenty-eight 250 ff units, top plates toward sum
-xcl1 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl2 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl3 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl4 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl5 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl6 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl7 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl8 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl9 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl10 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl11 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl12 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl13 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl14 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl15 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl16 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl17 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl18 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl19 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl20 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl21 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl22 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl23 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl24 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl25 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl26 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl27 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl28 cltop clbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-cclbot clbot VSS 140f
+* the bottom plates stay on vintfb, so only the sum side is switched and vint sees no cl switch injection
+xcl1 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl2 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl3 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl4 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl5 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl6 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl7 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl8 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl9 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl10 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl11 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl12 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl13 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl14 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl15 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl16 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl17 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl18 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl19 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl20 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl21 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl22 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl23 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl24 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl25 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl26 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl27 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcl28 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+cclbot VINTFB VSS 140f
 
 * cl switches
-* sum side small for low injection, output side wider for the cl settling
-xclsum cltop XF SUM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclout clbot XF VINTFB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xclshort cltop RS clbot VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um lvt settles cl against cf in 0.7 ns and injects little into sum
+xclsum cltop TRANSFER SUM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset shorts the plates through vintfb, 4 um clears cl within the 9 ns phase
+xclshort cltop RESET VINTFB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 cwire_sum SUM VSS 3f
 cwire_cltop cltop VSS 3f

@@ -10,16 +10,17 @@ def read_time(update):
 
 
 def measure(corner):
-    codes = [0] + [1 << bit for bit in range(10)]
+    # the first update after reset only settles the reference and is not read
+    codes = [0, 0] + [1 << bit for bit in range(10)]
     schedule = [(0.0, codes[0])]
     samples = []
     for update, code in enumerate(codes):
         if update:
             schedule.append((bench.latch(update) - bench.UPDATE_NS / 2, code))
-        samples.append((f"vdac{update}", read_time(update)))
+            samples.append((f"vdac{update}", read_time(update)))
     text = modulator.deck(corner, f"one-hot codes at {corner.name}", trim_code=trim.DEFAULT_CODE,
                           schedule=schedule, pa="1.0", stop_ns=samples[-1][1] + 1, windows=[],
-                          at_trim_point=False, samples=samples, node=VDAC)
+                          at_trim_point=False, samples=samples, node=VDAC, reltol=1e-4)
     readings = bench.need(bench.run(corner, "onehot", text), *[name for name, _ in samples])
 
     weights = linearity.bit_weights(readings[0], readings[1:])

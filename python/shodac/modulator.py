@@ -15,7 +15,8 @@ def vref(trim_code):
     return VREF_NOMINAL * trim.scale(trim_code)
 
 
-def deck(corner, title, *, trim_code, schedule, pa, stop_ns, windows, at_trim_point, samples=(), node=None):
+def deck(corner, title, *, trim_code, schedule, pa, stop_ns, windows, at_trim_point, samples=(), node=None,
+         reltol=None):
     """Whole modulator in the bench fixture; `windows` are (name, from_ns, to_ns) averages of the
     PA source current, `samples` are (name, at_ns) readings of `node`."""
     settings = ""
@@ -26,6 +27,7 @@ def deck(corner, title, *, trim_code, schedule, pa, stop_ns, windows, at_trim_po
         f"meas tran {name} avg i(vpa) from={start:.4f}n to={end:.4f}n" for name, start, end in windows)
     measures += "".join(f"\nmeas tran {name} find v({node}) at={at:.4f}n" for name, at in samples)
     prints = "\n".join(f"print {name}" for name in [w[0] for w in windows] + [s[0] for s in samples])
+    tolerance = f"\n* sub-LSB readings need a tighter tolerance than the default\n.option reltol={reltol:g}" if reltol else ""
     saved = "i(vpa)" + (f" v({node})" if samples else "")
     return f"""{title}
 .include {corner.header}
@@ -40,7 +42,7 @@ vpa pa_source 0 {pa}
 
 .ic v(xdut.vint)={settled_vint(first_code, trim_code):.5f} v(xdut.sum)={VCM_NOMINAL} v(xdut.vref)={vref(trim_code):.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
-.option xtrtol=7
+.option xtrtol=7{tolerance}
 
 .control
 set num_threads=1
