@@ -27,13 +27,11 @@ def test_nearest_code_at_both_ends():
     assert trim.choose(high, 8) == 15
 
 
-def test_out_of_range_fails():
-    beyond_low = trim.scale(8) * 20.0 / (trim.TRIM_BASE - 0.6 * trim.TRIM_STEP)
-    beyond_high = trim.scale(8) * 20.0 / (trim.TRIM_BASE + 15.6 * trim.TRIM_STEP)
-    with pytest.raises(ValueError):
-        trim.choose(beyond_low, 8)
-    with pytest.raises(ValueError):
-        trim.choose(beyond_high, 8)
+def test_beyond_the_range_takes_the_end_code():
+    beyond_low = trim.scale(8) * 20.0 / (trim.TRIM_BASE - 3.0 * trim.TRIM_STEP)
+    beyond_high = trim.scale(8) * 20.0 / (trim.TRIM_BASE + 18.0 * trim.TRIM_STEP)
+    assert trim.choose(beyond_low, 8) == 0
+    assert trim.choose(beyond_high, 8) == 15
 
 
 @pytest.mark.parametrize("garbled", [None, "19.5", math.nan, math.inf, 0.0, -20.0])

@@ -23,11 +23,9 @@ def ideal_code(fs_ma, code, target_ma=20.0):
 
 
 def choose(fs_ma, code, target_ma=20.0):
-    """Nearest trim code; a full scale that no code can reach is an error."""
+    """Nearest trim code; beyond the range the end code is the nearest, and the full-scale
+    row then judges what that die gives."""
     exact = ideal_code(fs_ma, code, target_ma)
-    if exact < -0.5 or exact > TRIM_CODES - 0.5:
-        raise ValueError(
-            f"full scale {fs_ma:.3f} mA at code {code} needs trim {exact:.2f}, outside 0..{TRIM_CODES - 1}")
     return int(min(TRIM_CODES - 1, max(0, math.floor(exact + 0.5))))
 
 

@@ -14,6 +14,10 @@ With a d_cosim instance in the deck, ngspice cuts the truncation tolerance to 1 
 
 The kit-cell sequencer ran at 330 CPU-seconds per simulated microsecond with a 50 ps print step, because the print step also caps the time step. A 1 ns step brought it to 73 s/us.
 
+## Trim
+
+A mismatch sample whose full scale at trim code 8 was 13 % high asked for a code below 0, and the trim search stopped with an error, so the sample gave no figure. The search now takes the end code, and the full-scale row judges what that die gives.
+
 ## Starting state
 
 An `.ic` on VINT alone left the charge on CF undefined, because SUM floats in the operating point. The first update then jumped to 0.68 V and the current to 60 mA. The benches set SUM to VCM as well.
@@ -27,6 +31,24 @@ The pfet_01v8 threshold of 1.0 to 1.15 V left no room for cascode bias at 1.62 V
 The reference buffer's tail came out at 57 uA instead of 48 uA, because the narrow bias diode showed a narrow-width effect. The diode is now one finger of the tail.
 
 At 0.70 V input (fast corner) the tail had too little headroom. The input pair was widened to 80 um, which leaves 0.28 V on the tail at every corner.
+
+## DAC and integrator
+
+The first OTA had little gain, because the 1 to 2 um wide devices showed high narrow-width thresholds and the long input pair left its drain no headroom. Wider units (pfet 4/1, lvt pair 40/1, lvt nfet 2/1) fixed it.
+
+The integrator loop had 52 degrees of margin, because the nulling resistor was below 1/gm2 and left the Miller zero in the right half plane. It is now 5.8 kohm in ten segments with 0.37 pF, which gives 71 to 80 degrees over the corners.
+
+VINT dipped by 65 mV when the transfer switches opened, from the charge of the switches on the VINT side. CL keeps its bottom plates on VINTFB, reset shorts the plates through VINTFB, and the VINT-side transfer switch is a 5 um nfet alone. The dip is now about 40 mV and the start of the transfer still kicks VINT by about 50 mV, so every update leaves a short glitch on the output current.
+
+The MSB came out 2.1 LSB heavy because C2's bottom plate reached ground through a switch while C1's was tied to ground, so the share switch's charge split unevenly between them. C1 and Cd now have the same always-on bottom-plate switch, which brought the error to 0.5 LSB.
+
+The antiphase dummies on the share switch release, when they turn on, a charge set by the two voltages before the share. That is a nonlinear error of 3.2 LSB INL in vdac at typical. Held off, the dummies give 0.24 LSB INL but 1.74 LSB DNL at ff_085C_1v98, so they stay. The systematic DNL with mismatch off is 0.44 to 0.88 LSB over the corners, above its 0.2 LSB budget, and is open.
+
+At ff_085C_1v98 the non-overlap gap was 0.46 ns and the discharge lasted 8.6 time constants. Longer gap and delay inverters give 0.60 ns and 11.7 time constants.
+
+With the default tolerance vdac carried about 0.5 mV of numerical noise, which read as 1.6 LSB of DNL. The dnl bench runs at reltol 1e-4 and skips the first update after reset.
+
+The pm_integrator bench cannot hold the transfer state with the bias cell in the deck. The bias cell needs gmin stepping to find its operating point, and gmin stepping discards the `.nodeset` on the latches. The bench feeds VCM and IB from bench stand-ins of the bias cell and ends in an error when the XFER latch is not set or SUM is more than 5 mV from VCM.
 
 ## V-to-I converter
 
