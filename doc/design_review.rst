@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Unequal parasitics on the C1 and C2 nodes and voltage-dependent injection of the share switch, each worth 0.5 to 1.5 LSB at the MSB.
      - Breaks dnl
      - Identical switch sets on the C1, C2 and Cd nodes, half-size antiphase dummies on the share switch, vdac read in phi1 of clock 11.
-     - dnl bench, mismatch off: DNL_TT_PLACEHOLDER. The antiphase dummies release charge set by the two voltages before the share, which leaves a systematic error above the 0.2 LSB budget. Open, listed in ``signoff/pending``. Extracted node capacitances: planned with the core layout.
+     - dnl bench, mismatch off: 0.49 LSB at the MSB transition, all other transitions within 0.21 LSB. The antiphase dummies release charge set by the two voltages before the share, which leaves a systematic error above the 0.2 LSB budget. Open, listed in ``signoff/pending``. Extracted node capacitances: planned with the core layout.
    * - R3
      - A folded-cascode follower cannot carry the 30 to 51 uA DAC load, so VREF moves with temperature after the 27 C trim.
      - Breaks fs_current
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At the zero-code pedestal the array is in weak inversion, the loop crosses over below 1 MHz and the falling step misses 1 % at 1.5 us.
      - Breaks settling
      - The loop keeps 1 MHz of crossover at the pedestal.
-     - pm_vtoi: pedestal crossover 1.51 MHz at tt, 1.20 MHz at ff_085C_1v98, met. settling, falling step at tt: SETTLE_FALL_PLACEHOLDER. At ff_085C_1v98: planned with the corners.
+     - pm_vtoi: pedestal crossover 1.51 MHz at tt, 1.20 MHz at ff_085C_1v98, met. settling, falling step at tt: 0.25 % of full scale at 1.5 us (limit 1 %), met. At ff_085C_1v98: planned with the corners.
    * - R7
      - The reference buffer and integrator loops close inside their cells, and the transfer state is not static, so no bench can break them.
      - Breaks pm_refbuf, pm_integrator
@@ -51,9 +51,9 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The benches would take about 215 CPU-minutes against a 150 CPU-minute budget.
      - Misses the 30-minute aim
      - A short fullscale bench for the mismatch samples, transfer at the corners only, settled starting states, eight updates for idle.
-     - CPU table in the README, measured with ``signoff sim`` at typical. RUNTIME_PLACEHOLDER
+     - CPU table in the README, measured with ``signoff sim`` at typical: 43 CPU-minutes for one corner, of which the kit-cell supply-current bench takes 14. The whole run is estimated at about 330 CPU-minutes, because the whole modulator simulates at about 40 CPU-seconds per microsecond rather than 22, and the dnl bench needs a tighter tolerance. Open.
    * - S1
      - The gain trim hides amplifier and level-shift offset. A die at -8 mV net offset trimmed to 20 mA at code 1023 gives no current below code 69 and -6.3 % of full scale at code 128.
      - Breaks inl, function_corners on mismatch
-     - None yet. The systematic pedestal is 0.6 mA (3.1 % of full scale), above the 1.1 mV (one sigma) of offset between VCM and the level shift, so the loop stays on at zero code for offsets down to about -2.7 sigma. An offset adjustment separate from the gain trim needs a change of the plan.
-     - Row ``transfer_mismatch`` of ``signoff/shodac.toml`` runs the transfer bench on five mismatch samples. TRANSFER_MISMATCH_PLACEHOLDER
+     - None yet. At typical the zero-code current is 0.62 mA, or 3.1 mV at SENSE, against 1.14 mV at one sigma for the offset between VCM and the level shift alone (60 seeds of the bias cell). The amplifier offsets add to that. An offset adjustment separate from the gain trim needs a change of the plan.
+     - Row ``transfer_mismatch`` of ``signoff/shodac.toml`` runs the transfer bench on five mismatch samples. Open, listed in ``signoff/pending`` while it misses.
