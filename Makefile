@@ -25,7 +25,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 typical: all
-	signoff sim signoff/shodac.toml transfer --corner $(CORNER)
+	signoff sim signoff/shodac.toml transfer --corner $(CORNER) --samples 0
 
 signoff: all
 	signoff run signoff/shodac.toml

@@ -21,17 +21,17 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Unequal parasitics on the C1 and C2 nodes and voltage-dependent injection of the share switch, each worth 0.5 to 1.5 LSB at the MSB.
      - Breaks dnl
      - Identical switch sets on the C1, C2 and Cd nodes, half-size antiphase dummies on the share switch, vdac read in phi1 of clock 11.
-     - dnl bench, mismatch off: 0.49 LSB at the MSB transition, all other transitions within 0.21 LSB. The antiphase dummies release charge set by the two voltages before the share, which leaves a systematic error above the 0.2 LSB budget. Open, listed in ``signoff/pending``. Extracted node capacitances: planned with the core layout.
+     - dnl bench, mismatch off: 0.49 LSB at the MSB transition, all other transitions within 0.21 LSB. Worst of 20 mismatch samples 0.65 LSB (limit 0.9), met on the schematic. The antiphase dummies release charge set by the two voltages before the share, which leaves a systematic error above the 0.2 LSB budget. Open, listed in ``signoff/pending``. Extracted node capacitances: planned with the core layout.
    * - R3
      - A folded-cascode follower cannot carry the 30 to 51 uA DAC load, so VREF moves with temperature after the 27 C trim.
      - Breaks fs_current
      - The bias network feeds 40 uA into VREF, the buffer supplies only the residual.
-     - ``benches/refbuf_load.sp``, real switched load: VREF/VREFRAW at the end of phi1c moves +0.53 % and -0.58 % at -40 C and 85 C against 27 C, and 0.02 % at 1.62 V and 1.98 V (limit 1 %), met. With the ss and ff models the worst is -0.81 % at 85 C. fullscale at ss_m40C_1v62 and ff_085C_1v98: planned with the corners.
+     - ``benches/refbuf_load.sp``, real switched load: VREF/VREFRAW at the end of phi1c moves +0.53 % and -0.58 % at -40 C and 85 C against 27 C, and 0.02 % at 1.62 V and 1.98 V (limit 1 %), met. With the ss and ff models the worst is -0.81 % at 85 C. fullscale with the 27 C trim held: 20.12 mA at ss_m40C_1v62 and 20.04 mA at ff_085C_1v98 (limit 19 to 21 mA), met.
    * - R4
      - Standard switches and input pairs have no overdrive at ss_m40C_1v62, so C1 falls 2 to 14 % short and the 27 C trim no longer holds.
      - Breaks fs_current, function_corners
      - Switches sized from their conductance at ss_m40C_1v62 over 0 to 1.0 V, OTA input pairs of pfet_01v8_lvt.
-     - ``benches/switch_sweep.sp`` at ss_m40C_1v62: smallest switch conductance 1.08 mS, share time constant 0.54 ns (limit 0.7 ns), 0.053 % of VREF left at the end of phi1c at 0.9 V (limit 0.1 %), met. fullscale at ss_m40C_1v62: planned with the corners.
+     - ``benches/switch_sweep.sp`` at ss_m40C_1v62: smallest switch conductance 1.08 mS, share time constant 0.54 ns (limit 0.7 ns), 0.053 % of VREF left at the end of phi1c at 0.9 V (limit 0.1 %), met. fullscale at ss_m40C_1v62 with the 27 C trim held: 20.12 mA, met.
    * - R5
      - R_ls and the FB node put a pole near 20 MHz inside the V-to-I loop.
      - Breaks pm_vtoi
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At the zero-code pedestal the array is in weak inversion, the loop crosses over below 1 MHz and the falling step misses 1 % at 1.5 us.
      - Breaks settling
      - The loop keeps 1 MHz of crossover at the pedestal.
-     - pm_vtoi: pedestal crossover 1.51 MHz at tt, 1.20 MHz at ff_085C_1v98, met. settling, falling step at tt: 0.25 % of full scale at 1.5 us (limit 1 %), met. At ff_085C_1v98: planned with the corners.
+     - pm_vtoi: pedestal crossover 1.51 MHz at tt, 1.20 MHz at ff_085C_1v98, met. settling, falling step at tt: 0.25 % of full scale at 1.5 us (limit 1 %), met. Worst of both steps over the three corners 0.32 %, at ff_085C_1v98, met.
    * - R7
      - The reference buffer and integrator loops close inside their cells, and the transfer state is not static, so no bench can break them.
      - Breaks pm_refbuf, pm_integrator
@@ -51,9 +51,9 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The benches would take about 215 CPU-minutes against a 150 CPU-minute budget.
      - Misses the 30-minute aim
      - A short fullscale bench for the mismatch samples, transfer at the corners only, settled starting states, eight updates for idle.
-     - CPU table in the README, measured with ``signoff sim`` at typical: 43 CPU-minutes for one corner, of which the kit-cell supply-current bench takes 14. The whole run is estimated at about 330 CPU-minutes, because the whole modulator simulates at about 40 CPU-seconds per microsecond rather than 22, and the dnl bench needs a tighter tolerance. Open.
+     - CPU table in the README, measured with ``signoff sim`` at typical: 43 CPU-minutes for one corner, of which the kit-cell supply-current bench takes 14. The specification check of the whole sign-off run took 52 minutes on eight cores, against the 30-minute aim. The whole modulator simulates at about 40 CPU-seconds per microsecond rather than the 22 that the plan assumed, and the dnl bench needs a tighter tolerance. Open.
    * - S1
      - The gain trim hides amplifier and level-shift offset. A die at -8 mV net offset trimmed to 20 mA at code 1023 gives no current below code 69 and -6.3 % of full scale at code 128.
      - Breaks inl, function_corners on mismatch
      - None yet. At typical the zero-code current is 0.62 mA, or 3.1 mV at SENSE, against 1.14 mV at one sigma for the offset between VCM and the level shift alone (60 seeds of the bias cell). The amplifier offsets add to that. An offset adjustment separate from the gain trim needs a change of the plan.
-     - Row ``transfer_mismatch`` of ``signoff/shodac.toml`` runs the transfer bench on five mismatch samples. Open, listed in ``signoff/pending`` while it misses.
+     - Row ``transfer_mismatch`` of ``signoff/shodac.toml`` runs the transfer bench on five mismatch samples. Two samples miss, with 1.70 mA and 1.36 mA at code 0 and 8.5 % and 6.8 % error, so the case holds, here with a positive offset. Open, listed in ``signoff/pending``.
