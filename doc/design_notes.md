@@ -18,6 +18,10 @@ The kit-cell sequencer ran at 330 CPU-seconds per simulated microsecond with a 5
 
 A mismatch sample whose full scale at trim code 8 was 13 % high asked for a code below 0, and the trim search stopped with an error, so the sample gave no figure. The search now takes the end code, and the full-scale row judges what that die gives.
 
+## Offset against the gain trim
+
+Two of five mismatch samples of the transfer bench miss the 5 % limit, with 1.70 mA and 1.36 mA at code 0 (8.5 % and 6.8 % of full scale). The offsets of VCM against the level shift and of the two amplifiers appear at SENSE, where 1 mV is 1 % of full scale, and the trim corrects only the gain. No fix is built yet. It needs an offset adjustment apart from the gain trim, which changes the plan.
+
 ## Starting state
 
 An `.ic` on VINT alone left the charge on CF undefined, because SUM floats in the operating point. The first update then jumped to 0.68 V and the current to 60 mA. The benches set SUM to VCM as well.
