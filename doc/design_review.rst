@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The benches would take about 215 CPU-minutes against a 150 CPU-minute budget.
      - Misses the 30-minute aim
      - A short fullscale bench for the mismatch samples, transfer at the corners only, settled starting states, eight updates for idle.
-     - CPU table in the README, measured with ``signoff sim`` at typical: 43 CPU-minutes for one corner, of which the kit-cell supply-current bench takes 14. The specification check of the whole sign-off run took 52 minutes on eight cores, against the 30-minute aim. The whole modulator simulates at about 40 CPU-seconds per microsecond rather than the 22 that the plan assumed, and the dnl bench needs a tighter tolerance. Open.
+     - CPU table in the README, measured with ``signoff sim`` at typical: 43 CPU-minutes for one corner, of which the kit-cell supply-current bench takes 14. The specification check of the whole sign-off run took 52 and 58 minutes on eight cores in two runs, against the 30-minute aim. The whole modulator simulates at about 40 CPU-seconds per microsecond rather than the 22 that the plan assumed, and the dnl bench needs a tighter tolerance. Open.
    * - S1
      - The gain trim hides amplifier and level-shift offset. A die at -8 mV net offset trimmed to 20 mA at code 1023 gives no current below code 69 and -6.3 % of full scale at code 128.
      - Breaks inl, function_corners on mismatch

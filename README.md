@@ -54,7 +54,7 @@ RESETN low holds the code register at zero while the sequence keeps running, so 
 
 ## Benches
 
-Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, SUM and VREF). The CPU times below are user seconds of one `signoff sim signoff/shodac.toml BENCH --corner tt_027C_1v80 --samples 0` each, on this machine with other runs in parallel. Together they come to 43 CPU-minutes for one corner. The specification check of the whole sign-off run, with three corners, 10 full-scale samples, 20 DNL samples and 5 transfer samples, took 52 minutes on eight cores, above the 30-minute aim.
+Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, SUM and VREF). The CPU times below are user seconds of one `signoff sim signoff/shodac.toml BENCH --corner tt_027C_1v80 --samples 0` each, on this machine with other runs in parallel. Together they come to 43 CPU-minutes for one corner. The specification check of the whole sign-off run, with three corners, 10 full-scale samples, 20 DNL samples and 5 transfer samples, took 52 and 58 minutes on eight cores in two runs, above the 30-minute aim.
 
 | Bench | Kind | Prints | CPU at typical |
 |---|---|---|---|
