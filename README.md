@@ -13,7 +13,7 @@ The full scale is VREF x 1/8 / Rsense = 0.8 V / 8 / 5 ohm = 20 mA. VREF, VCM and
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 6b1d8e4. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. The rows without a figure have no bench yet, and the rows that miss are listed in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 87d03c6, which ended SIGNOFF OPEN (an earlier run on commit 6b1d8e4 gave the same table). The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. The rows without a figure have no bench yet. Every binding row that misses or has no figure is listed in `signoff/pending`, and the stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

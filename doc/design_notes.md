@@ -18,6 +18,14 @@ The kit-cell sequencer ran at 330 CPU-seconds per simulated microsecond with a 5
 
 A mismatch sample whose full scale at trim code 8 was 13 % high asked for a code below 0, and the trim search stopped with an error, so the sample gave no figure. The search now takes the end code, and the full-scale row judges what that die gives.
 
+## Benches
+
+The first settling measure took the largest instantaneous deviation of the current from its final average and gave 13.6 % on the rising step. Almost all of it was the glitch that every transfer repeats, when VINT is kicked and the V-to-I loop follows it. The error is now taken against the same phase of the last settled update (`python/shodac/settling.py`), which gives 0.14 % and 0.25 % at typical. The glitch itself stays open.
+
+The dnl bench first failed with an unknown subcircuit, because its cell list left out vtoi, which the whole modulator instantiates. The list now names all four cells.
+
+The pm_refbuf deck first printed `pm_deg = 0` when it found no unity crossing, which a minimum limit would have read as a figure. It now ends in an ngspice error and prints no figure.
+
 ## Offset against the gain trim
 
 Two of five mismatch samples of the transfer bench miss the 5 % limit, with 1.70 mA and 1.36 mA at code 0 (8.5 % and 6.8 % of full scale). The offsets of VCM against the level shift and of the two amplifiers appear at SENSE, where 1 mV is 1 % of full scale, and the trim corrects only the gain. No fix is built yet. It needs an offset adjustment apart from the gain trim, which changes the plan.
