@@ -38,7 +38,7 @@ rref vref_raw vref 10
 vcm vcm 0 0.3
 iint ib 0 5u
 
-xcore vdd 0 clk bit share xfer rst vref vcm vint vint sum ib core
+xcore vdd 0 clk bit share xfer rst vref vcm vint vint sum vout ib core
 * vtoi input and wiring on vint
 cload vint 0 75f
 * dc path for the operating point, 1 gohm leaks 6 uv an update

@@ -2,6 +2,10 @@
 .param trim=8
 .param trim0={trim-2*floor(trim/2)} trim1={floor(trim/2)-2*floor(trim/4)}
 .param trim2={floor(trim/4)-2*floor(trim/8)} trim3={floor(trim/8)}
+.param offset=16
+.param offset0={offset-2*floor(offset/2)} offset1={floor(offset/2)-2*floor(offset/4)}
+.param offset2={floor(offset/4)-2*floor(offset/8)} offset3={floor(offset/8)-2*floor(offset/16)}
+.param offset4={floor(offset/16)}
 
 vsupply vdd_bench 0 {vdd}
 vsupply_meter vdd_bench vdd 0
@@ -33,6 +37,17 @@ rtrim1 trim1_source trim1 1k
 rtrim2 trim2_source trim2 1k
 rtrim3 trim3_source trim3 1k
 
+voffset0 offset0_source 0 {vdd*offset0}
+voffset1 offset1_source 0 {vdd*offset1}
+voffset2 offset2_source 0 {vdd*offset2}
+voffset3 offset3_source 0 {vdd*offset3}
+voffset4 offset4_source 0 {vdd*offset4}
+roffset0 offset0_source offset0 1k
+roffset1 offset1_source offset1 1k
+roffset2 offset2_source offset2 1k
+roffset3 offset3_source offset3 1k
+roffset4 offset4_source offset4 1k
+
 rcode0 code0_source code0 1k
 rcode1 code1_source code1 1k
 rcode2 code2_source code2 1k
@@ -45,4 +60,4 @@ rcode8 code8_source code8 1k
 rcode9 code9_source code9 1k
 
 xdut vdd 0 pgnd clk resetn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ trim0 trim1 trim2 trim3 iref iout shodac
++ trim0 trim1 trim2 trim3 offset0 offset1 offset2 offset3 offset4 iref iout shodac

@@ -15,7 +15,7 @@ vcode7 code7_source 0 0
 vcode8 code8_source 0 0
 vcode9 code9_source 0 0
 
-.ic v(xdut.vint)=0.3 v(xdut.sum)=0.3 v(xdut.vref)=0.8
+.ic v(xdut.vint)=0.3 v(xdut.vout)=0.3 v(xdut.sum)=0.3 v(xdut.vref)=0.8
 
 .control
 set num_threads=1

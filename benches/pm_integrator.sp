@@ -23,7 +23,7 @@ iint ib 0 5u
 vref_source vref_raw 0 0.8
 rref vref_raw vref 10
 
-xcore vdd 0 clk bit share xfer rst vref vcm vint vintfb sum ib core
+xcore vdd 0 clk bit share xfer rst vref vcm vint vintfb sum vout ib core
 
 * vtoi input and wiring on vint
 cload vint 0 75f

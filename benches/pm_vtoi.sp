@@ -11,7 +11,7 @@ rtrim0 trim0 VSS 1k
 rtrim1 trim1 VSS 1k
 rtrim2 trim2 VSS 1k
 rtrim3 trim3 VDD 1k
-xbias VDD VSS iref trim0 trim1 trim2 trim3 vrefraw vcm fbb sense ibref ibint ibvtoi ifeed bias
+xbias VDD VSS iref trim0 trim1 trim2 trim3 VSS VSS VSS VSS VDD vrefraw vcm fbb sense ibref ibint ibvtoi ifeed bias
 xdut VDD VSS vint fbv sense iout pgnd ibvtoi vtoi
 
 * bias outputs of the other blocks

@@ -17,7 +17,7 @@ rtrim2 TRIM2 0 1k
 rtrim3 TRIM3 VDD 1k
 
 * bias network and buffer, loop closed as in the top level
-xbias VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 VREFRAW VCM FB SENSE IBREF VDD VDD VREF bias
+xbias VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 0 0 0 0 VDD VREFRAW VCM FB SENSE IBREF VDD VDD VREF bias
 xbuf VDD 0 VREFRAW VREF VREF IBREF refbuf
 rsense SENSE 0 5
 

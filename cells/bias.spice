@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VREFRAW VCM FB SENSE IBREF IBINT IBVTOI IFEED
+.subckt bias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4 VREFRAW VCM FB SENSE IBREF IBINT IBVTOI IFEED
 
 * reference diode, wide-swing cascode
 xmn_ref nref_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; vov near 0.2 v, 1% unit mismatch

@@ -1,7 +1,9 @@
 .include dac.spice
 .include integrator.spice
+.include hold.spice
 
-.subckt core VDD VSS CLK BIT SHARE XFER RST VREF VCM VINT VINTFB SUM IB
-xdac VDD VSS CLK BIT SHARE XFER RST VREF VINTFB SUM transfer reset dac
+.subckt core VDD VSS CLK BIT SHARE XFER RST VREF VCM VINT VINTFB SUM VOUT IB
+xdac VDD VSS CLK BIT SHARE XFER RST VREF VINTFB SUM transfer reset track trackb dac
 xint VDD VSS VCM VINT VINTFB SUM IB transfer reset integrator
+xhold VDD VSS VINT VOUT track trackb hold
 .ends core

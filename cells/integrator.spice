@@ -70,7 +70,7 @@ crz7 rz7 VSS 0.3f
 crz8 rz8 VSS 0.3f
 crz9 rz9 VSS 0.3f
 
-* cf, sixteen 250 ff units, top plates on sum
+* cf, eight 250 ff units, top plates on sum
 xcf1 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf2 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf3 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -79,15 +79,7 @@ xcf5 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf6 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf7 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf8 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf9 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf10 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf11 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf12 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf13 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf14 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf15 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf16 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-ccfbot VINTFB VSS 80f
+ccfbot VINTFB VSS 40f
 
 * cl, twenty-eight 250 ff units, top plates toward sum
 * the bottom plates stay on vintfb, so only the sum side is switched and vint sees no cl switch injection

@@ -14,6 +14,9 @@ CODE_BITS = 10
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
+COSIM_FILE = "sequencer_cosim.vvp"
+COSIM_FAILURE = re.compile(r"unable to open input file|mismatched xspice/co-simulator", re.I)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -51,14 +54,35 @@ class Corner:
 
 
 def sequencer_view(corner):
-    """The d_cosim view of the sequencer, with the project path filled in."""
-    text = (ROOT / "cells" / "sequencer_cosim.spice").read_text()
+    """The d_cosim view of the sequencer, with the compiled sequencer linked into the run folder.
+
+    ngspice lowercases the path in sim_args, so the file is named by a relative lowercase name."""
     vvp = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing; run make first")
+    link = corner.folder / COSIM_FILE
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+    text = (ROOT / "cells" / "sequencer_cosim.spice").read_text()
+    text = text.replace("$ROOT/build/rtl/sequencer_cosim.vvp", COSIM_FILE)
+    if COSIM_FILE not in text:
+        raise BenchError("cells/sequencer_cosim.spice no longer names the compiled sequencer")
     path = corner.folder / "sequencer_cosim.spice"
-    path.write_text(text.replace("$ROOT", str(ROOT)))
+    path.write_text(text)
     return path
+
+
+def cosim_trouble(log_text):
+    """Lines of an ngspice log that show a co-simulation that never ran."""
+    return [line.strip() for line in log_text.splitlines() if COSIM_FAILURE.search(line)]
+
+
+def sequencer_moved(figures, vdd):
+    """The sequencer's SHARE output must swing rail to rail, or the DAC never switched."""
+    (swing,) = need(figures, "sequencer_swing")
+    if swing < 0.5 * vdd:
+        raise BenchError(f"the sequencer outputs never toggled (SHARE swing {swing:.3f} V)")
 
 
 def code_sources(schedule, vdd_expression="{vdd}", edge_ns=0.2):
@@ -89,7 +113,7 @@ def run(corner, name, text):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
                               stdout=out, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    trouble = [line for line in output.splitlines()
+    trouble = cosim_trouble(output) + [line for line in output.splitlines()
                if re.search(r"\berror\b|failed|singular|timestep too small|no convergence", line, re.I)]
     if done.returncode != 0 or trouble:
         raise BenchError(f"{name}: ngspice exit {done.returncode}; " + "; ".join(trouble[:3]) + f"; see {log}")

@@ -21,7 +21,7 @@ def measure(corner):
     text = modulator.deck(corner, f"one-hot codes at {corner.name}", trim_code=trim.DEFAULT_CODE,
                           schedule=schedule, pa="1.0", stop_ns=samples[-1][1] + 1, windows=[],
                           at_trim_point=False, samples=samples, node=VDAC, reltol=1e-4)
-    readings = bench.need(bench.run(corner, "onehot", text), *[name for name, _ in samples])
+    readings = bench.need(modulator.simulate(corner, "onehot", text), *[name for name, _ in samples])
 
     weights = linearity.bit_weights(readings[0], readings[1:])
     dnl = linearity.dnl_lsb(weights)

@@ -16,7 +16,7 @@ def measure(corner):
     text = modulator.deck(corner, f"full scale at {corner.name}, trim {chosen}", trim_code=chosen,
                           schedule=[(0.0, 1023)], pa=pa, stop_ns=low_end + 1, windows=windows,
                           at_trim_point=False)
-    fs_high, fs_low = modulator.currents_ma(bench.run(corner, "corner", text), ["fs_high", "fs_low"])
+    fs_high, fs_low = modulator.currents_ma(modulator.simulate(corner, "corner", text), ["fs_high", "fs_low"])
 
     print(f"trim_code = {chosen}")
     print(f"fs_ma = {fs_high:.4f}")

@@ -26,9 +26,11 @@ def deck(corner, title, *, trim_code, schedule, pa, stop_ns, windows, at_trim_po
     measures = "\n".join(
         f"meas tran {name} avg i(vpa) from={start:.4f}n to={end:.4f}n" for name, start, end in windows)
     measures += "".join(f"\nmeas tran {name} find v({node}) at={at:.4f}n" for name, at in samples)
-    prints = "\n".join(f"print {name}" for name in [w[0] for w in windows] + [s[0] for s in samples])
+    measures += "\nmeas tran sequencer_swing pp v(xdut.share)"
+    prints = "\n".join(f"print {name}" for name in [w[0] for w in windows] + [s[0] for s in samples]
+                       + ["sequencer_swing"])
     tolerance = f"\n* sub-LSB readings need a tighter tolerance than the default\n.option reltol={reltol:g}" if reltol else ""
-    saved = "i(vpa)" + (f" v({node})" if samples else "")
+    saved = "i(vpa) v(xdut.share)" + (f" v({node})" if samples else "")
     return f"""{title}
 .include {corner.header}
 {settings}.include {corner.netlist}
@@ -40,7 +42,7 @@ def deck(corner, title, *, trim_code, schedule, pa, stop_ns, windows, at_trim_po
 vpa pa_source 0 {pa}
 {bench.code_sources(schedule)}
 
-.ic v(xdut.vint)={settled_vint(first_code, trim_code):.5f} v(xdut.sum)={VCM_NOMINAL} v(xdut.vref)={vref(trim_code):.5f}
+.ic v(xdut.vint)={settled_vint(first_code, trim_code):.5f} v(xdut.vout)={settled_vint(first_code, trim_code):.5f} v(xdut.sum)={VCM_NOMINAL} v(xdut.vref)={vref(trim_code):.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
 .option xtrtol=7{tolerance}
 
@@ -53,6 +55,13 @@ tran 1n {stop_ns:.3f}n
 .endc
 .end
 """
+
+
+def simulate(corner, name, text):
+    """One run of a deck from `deck`, failed when the sequencer never moved."""
+    figures = bench.run(corner, name, text)
+    bench.sequencer_moved(figures, min(corner.vdd, bench.TRIM_VDD))
+    return figures
 
 
 def currents_ma(figures, names):
@@ -70,7 +79,7 @@ def trim_search(corner):
     def full_scale(trim_code):
         text = deck(corner, f"full scale at trim {trim_code}, 27 C, 1.8 V", trim_code=trim_code,
                     schedule=[(0.0, 1023)], pa="1.0", stop_ns=end + 1, windows=window, at_trim_point=True)
-        figures = bench.run(corner, f"trim{trim_code}", text)
+        figures = simulate(corner, f"trim{trim_code}", text)
         measured[trim_code] = currents_ma(figures, ["fs"])[0]
         return measured[trim_code]
 

@@ -18,7 +18,7 @@ def measure(corner):
     text = modulator.deck(corner, f"transfer at {corner.name}, trim {chosen}", trim_code=chosen,
                           schedule=schedule, pa="1.0", stop_ns=windows[-1][2] + 1, windows=windows,
                           at_trim_point=False)
-    currents = modulator.currents_ma(bench.run(corner, "codes", text), [name for name, _, _ in windows])
+    currents = modulator.currents_ma(modulator.simulate(corner, "codes", text), [name for name, _, _ in windows])
 
     for code, current in zip(CODES, currents):
         print(f"code {code}: {current:.4f} mA")
