@@ -6,7 +6,9 @@ export TMPDIR := /tmp
 RTL := rtl/sequencer.sv
 CORNER ?= tt_027C_1v80
 
-.PHONY: all test typical signoff clean
+PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
+
+.PHONY: all python test typical signoff clean
 
 all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice
 
@@ -21,13 +23,17 @@ build/rtl/sequencer.json: $(RTL) rtl/synth.tcl
 build/rtl/sequencer_gates.spice: build/rtl/sequencer.json python/shodac/gates.py
 	cd python && $(PYTHON) -m shodac.gates ../$< $(CELLS_HD)/spice/sky130_fd_sc_hd.spice ../$@
 
-test: all
+# packages that the scripts import
+python:
+	$(PIP_INSTALL) numpy pytest gdstk
+
+test: all python
 	$(PYTHON) -m pytest -q tests
 
-typical: all
+typical: all python
 	signoff sim signoff/shodac.toml transfer --corner $(CORNER) --samples 0
 
-signoff: all
+signoff: all python
 	signoff run signoff/shodac.toml
 
 clean:

@@ -24,10 +24,10 @@ vcode9 code9_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033
 
 .control
 set num_threads=1
-save i(vpa)
-tran 1n 6532n
+save i(viout) v(xdut.share)
+tran 1n 6795n
 
-* error against the settled waveform is taken by python/shodac/settling.py
-wrdata settling.txt i(vpa)
+* the error against the mean of the last update is taken by python/shodac/settling.py
+wrdata settling.txt i(viout) v(xdut.share)
 .endc
 .end

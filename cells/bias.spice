@@ -7,6 +7,12 @@ xmn_refc IREF ncas nref_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 
 * nmos cascode bias
 xmn_ncas ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; w/l 0.2 puts ncas 0.3 v above the reference gate
 
+* start-up
+* ncas comes from a mirror of the reference itself, so with no current anywhere the reference cascode
+* stays off and IREF has nowhere to go. This diode lets IREF lift ncas until the reference conducts,
+* then sits reverse biased, with ncas about 0.3 v above IREF.
+xmn_start IREF IREF ncas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, carries only the start-up current
+
 * 5 ua sinks
 xmn_ibref nibref_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same unit as the reference
 xmn_ibrefc IBREF ncas nibref_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low vov cascode

@@ -59,7 +59,7 @@ xn a on a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 xp a onb a vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends dac_tg_dummy
 
-.subckt dac VDD VSS CLK BIT SHARE XFER RST VREF VINTFB SUM TRANSFER RESET TRACK TRACKB
+.subckt dac VDD VSS CLK BIT SHARE XFER RST VREF VINTFB SUM TRANSFER RESET SHARE_Q PHI2 PHI2B
 
 * clock input
 xclockin CLK clock_b VDD VSS dac_inv
@@ -121,9 +121,6 @@ xtransfer phi2 xfer_q transfer_n VDD VSS dac_nand2
 xtransferbuf transfer_n TRANSFER VDD VSS dac_inv wn=1 wp=2
 xreset phi2 rst_q reset_n VDD VSS dac_nand2
 xresetbuf reset_n RESET VDD VSS dac_inv wn=1 wp=2
-* output hold tracks from phi1 of clock 1 to phi1 of clock 11, the span of the share enable
-xtrackdrive share_qb TRACK TRACKB VDD VSS dac_drive wn=1 wp=2
-
 * c2 bottom plate leaves ground only between the phi1 pulses of a transfer clock
 * drives one 8 um nfet
 xc2bottom phi1b xfer_q c2_bottom_ground VDD VSS dac_nand2 wn=1.68 wp=1.68

@@ -1,4 +1,11 @@
-.subckt hold VDD VSS VINT VOUT TRACK TRACKB
+.subckt hold VDD VSS VINT VOUT SHARE_Q PHI2 PHI2B
+
+* tracks from phi2 of clock 1 to phi1 of clock 11
+* the share enable spans clocks 1 to 10; a phi2 copy of it keeps the switch open through phi1 of
+* clock 1, because the reset of clock 12 still kicks vint for about 8 ns after it ends
+xlate SHARE_Q PHI2 PHI2B share_late share_late_b VDD VSS dac_latch
+xtrack SHARE_Q share_late track_n VDD VSS dac_nand2
+xtrackdrive track_n TRACK TRACKB VDD VSS dac_drive wn=1 wp=2
 
 * vint sits at 0.3 to 0.45 v, where the nfet carries the switch; the pfet (0.35 um, the lvt minimum) evens out the injection
 * 2 um lvt gives about 0.5 kohm, 2 ns with ch

@@ -31,3 +31,33 @@ def test_corner_without_signoff_fails():
 def test_missing_figure_fails():
     with pytest.raises(bench.BenchError):
         bench.need({"fs": 1.0}, "fs", "fs_low")
+
+
+def test_cosim_load_failure_is_found():
+    log = "\nmissing/seq.vvp: Unable to open input file.\n\nCircuit: whole modulator\n"
+    assert bench.cosim_trouble(log) == ["missing/seq.vvp: Unable to open input file."]
+    mismatch = "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 12/0."
+    assert bench.cosim_trouble(mismatch) == [mismatch]
+    assert bench.cosim_trouble("Circuit: whole modulator\nNo. of Data Rows : 1187\n") == []
+
+
+def test_cosim_load_failure_fails_the_run(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write("missing/seq.vvp: Unable to open input file.\nfs = 1.0\n")
+        return Done()
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice)
+    corner = type("Corner", (), {"folder": tmp_path})()
+    with pytest.raises(bench.BenchError):
+        bench.run(corner, "deck", "title\n.end\n")
+
+
+def test_idle_sequencer_fails():
+    bench.sequencer_moved({"sequencer_swing": 1.8}, 1.8)
+    with pytest.raises(bench.BenchError):
+        bench.sequencer_moved({"sequencer_swing": 0.0}, 1.8)
+    with pytest.raises(bench.BenchError):
+        bench.sequencer_moved({}, 1.8)

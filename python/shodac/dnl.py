@@ -18,8 +18,8 @@ def measure(corner):
         if update:
             schedule.append((bench.latch(update) - bench.UPDATE_NS / 2, code))
             samples.append((f"vdac{update}", read_time(update)))
-    text = modulator.deck(corner, f"one-hot codes at {corner.name}", trim_code=trim.DEFAULT_CODE,
-                          schedule=schedule, pa="1.0", stop_ns=samples[-1][1] + 1, windows=[],
+    text = modulator.deck(corner, f"one-hot codes at {corner.name}", gain_code=trim.DEFAULT_GAIN,
+                          offset_code=trim.DEFAULT_OFFSET, schedule=schedule, pa="1.0", stop_ns=samples[-1][1] + 1,
                           at_trim_point=False, samples=samples, node=VDAC, reltol=1e-4)
     readings = bench.need(modulator.simulate(corner, "onehot", text), *[name for name, _ in samples])
 

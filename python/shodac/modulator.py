@@ -3,46 +3,73 @@ from . import bench, trim
 VREF_NOMINAL = 0.8
 VCM_NOMINAL = 0.3
 INTEGRATOR_GAIN = 1.0 / 8.0
-SETTLE_UPDATES = 7
+FULL_SCALE_MA = 20.0
+
+# first code settled from .ic, each later code held for enough transfers to leave p^4 or less
+TRIM_STEPS = [(trim.LOW_CODE, 3), (trim.HIGH_CODE, 5)]
+CONFIRM_STEPS = [(0, 3), (trim.LOW_CODE, 4), (trim.HIGH_CODE, 5)]
 
 
-def settled_vint(code, trim_code):
+def settled_vint(code, gain_code):
     """Integrator output for a held code, used as the starting state."""
-    return VCM_NOMINAL + INTEGRATOR_GAIN * vref(trim_code) * code / 1024
+    return VCM_NOMINAL + INTEGRATOR_GAIN * vref(gain_code) * code / 1024
 
 
-def vref(trim_code):
-    return VREF_NOMINAL * trim.scale(trim_code)
+def vref(gain_code):
+    return VREF_NOMINAL * trim.scale(gain_code)
 
 
-def deck(corner, title, *, trim_code, schedule, pa, stop_ns, windows, at_trim_point, samples=(), node=None,
-         reltol=None):
-    """Whole modulator in the bench fixture; `windows` are (name, from_ns, to_ns) averages of the
-    PA source current, `samples` are (name, at_ns) readings of `node`."""
+def held(update):
+    """One update of the held output: from phi2 of clock 1 of the next update, VOUT shows the
+    result of the transfer in clock 11 of `update` until the hold closes again one update later."""
+    begin = bench.update_start(update + 1) + bench.CLOCK_NS / 2
+    return begin, begin + bench.UPDATE_NS
+
+
+def steps(sequence):
+    """Code schedule and reading windows for [(code, updates), ...]; each window is the held
+    output of the last update of its code. Returns schedule, windows, stop time."""
+    schedule, windows, first = [], [], 0
+    for code, updates in sequence:
+        if updates < 1:
+            raise bench.BenchError("every code needs at least one update")
+        schedule.append((0.0 if not first else bench.latch(first) - bench.UPDATE_NS / 2, code))
+        windows.append((code, *held(first + updates - 1)))
+        first += updates
+    return schedule, windows, windows[-1][2] + 1.0
+
+
+def deck(corner, title, *, gain_code, offset_code, schedule, pa, stop_ns, at_trim_point,
+         averages=(), ripples=(), samples=(), node=None, reltol=None):
+    """Whole modulator in the bench fixture. `averages` and `ripples` are (name, from_ns, to_ns)
+    means and peak-to-peak values of the current into IOUT, `samples` (name, at_ns) readings of `node`."""
+    trim.scale(gain_code)
+    trim.check_offset(offset_code)
     settings = ""
     if at_trim_point:
         settings = f".temp {bench.TRIM_TEMP:g}\n.param vdd={bench.TRIM_VDD:g}\n"
     first_code = schedule[0][1]
-    measures = "\n".join(
-        f"meas tran {name} avg i(vpa) from={start:.4f}n to={end:.4f}n" for name, start, end in windows)
-    measures += "".join(f"\nmeas tran {name} find v({node}) at={at:.4f}n" for name, at in samples)
-    measures += "\nmeas tran sequencer_swing pp v(xdut.share)"
-    prints = "\n".join(f"print {name}" for name in [w[0] for w in windows] + [s[0] for s in samples]
-                       + ["sequencer_swing"])
+    start = settled_vint(first_code, gain_code)
+    measures = [f"meas tran {name} avg i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in averages]
+    measures += [f"meas tran {name} pp i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in ripples]
+    measures += [f"meas tran {name} find v({node}) at={at:.4f}n" for name, at in samples]
+    measures.append("meas tran sequencer_swing pp v(xdut.share)")
+    names = [item[0] for item in (*averages, *ripples, *samples)] + ["sequencer_swing"]
+    prints = "\n".join(f"print {name}" for name in names)
     tolerance = f"\n* sub-LSB readings need a tighter tolerance than the default\n.option reltol={reltol:g}" if reltol else ""
-    saved = "i(vpa) v(xdut.share)" + (f" v({node})" if samples else "")
+    saved = "i(viout) v(xdut.share)" + (f" v({node})" if samples else "")
     return f"""{title}
 .include {corner.header}
 {settings}.include {corner.netlist}
 .include {bench.ROOT}/cells/shodac.spice
 .include {bench.sequencer_view(corner)}
 .include {bench.ROOT}/benches/fixture.spice
-.param trim={trim_code}
+.param trim={gain_code} offset={offset_code}
 
 vpa pa_source 0 {pa}
 {bench.code_sources(schedule)}
 
-.ic v(xdut.vint)={settled_vint(first_code, trim_code):.5f} v(xdut.vout)={settled_vint(first_code, trim_code):.5f} v(xdut.sum)={VCM_NOMINAL} v(xdut.vref)={vref(trim_code):.5f}
+.ic v(xdut.vint)={start:.5f} v(xdut.vout)={start:.5f} v(xdut.sum)={VCM_NOMINAL} v(xdut.vref)={vref(gain_code):.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
 .option xtrtol=7{tolerance}
 
@@ -50,7 +77,7 @@ vpa pa_source 0 {pa}
 set num_threads=1
 save {saved}
 tran 1n {stop_ns:.3f}n
-{measures}
+{chr(10).join(measures)}
 {prints}
 .endc
 .end
@@ -64,29 +91,38 @@ def simulate(corner, name, text):
     return figures
 
 
-def currents_ma(figures, names):
-    """Averages of i(vpa) turned into the current sunk at IOUT, in mA."""
-    return [-1000.0 * value for value in bench.need(figures, *names)]
+def milliamps(figures, names):
+    return [1000.0 * value for value in bench.need(figures, *names)]
+
+
+def read_codes(corner, name, sequence, gain_code, offset_code, *, at_trim_point, pa="1.0"):
+    """Held output current in mA at each code of [(code, updates), ...], and the ripple
+    (peak to peak within the same update) of each."""
+    schedule, windows, stop = steps(sequence)
+    averages = [(f"code{code}", begin, end) for code, begin, end in windows]
+    ripples = [(f"ripple{code}", begin, end) for code, begin, end in windows]
+    text = deck(corner, f"{name} at gain {gain_code}, offset {offset_code}", gain_code=gain_code,
+                offset_code=offset_code, schedule=schedule, pa=pa, stop_ns=stop,
+                at_trim_point=at_trim_point, averages=averages, ripples=ripples)
+    figures = simulate(corner, name, text)
+    codes = [code for code, _, _ in windows]
+    currents = milliamps(figures, [name for name, _, _ in averages])
+    ripple = milliamps(figures, [name for name, _, _ in ripples])
+    return dict(zip(codes, currents)), dict(zip(codes, ripple))
 
 
 def trim_search(corner):
-    """Trim at 27 C and 1.8 V with the corner's process and sample: a run at the default code,
-    a confirming run at the chosen code, and a third only if the confirming run points elsewhere."""
-    end = bench.update_start(SETTLE_UPDATES)
-    window = [("fs", end - bench.UPDATE_NS, end)]
-    measured = {}
-
-    def full_scale(trim_code):
-        text = deck(corner, f"full scale at trim {trim_code}, 27 C, 1.8 V", trim_code=trim_code,
-                    schedule=[(0.0, 1023)], pa="1.0", stop_ns=end + 1, windows=window, at_trim_point=True)
-        figures = simulate(corner, f"trim{trim_code}", text)
-        measured[trim_code] = currents_ma(figures, ["fs"])[0]
-        return measured[trim_code]
-
-    untrimmed = full_scale(trim.DEFAULT_CODE)
-    chosen = trim.choose(untrimmed, trim.DEFAULT_CODE)
-    if chosen not in measured:
-        again = trim.choose(full_scale(chosen), chosen)
-        if again not in measured:
-            full_scale(again)
-    return trim.nearest(measured), measured
+    """Gain and offset codes at 27 C and 1.8 V with the corner's process and sample: a run at the
+    default codes reads codes 128 and 1023, a confirming run at the chosen codes reads 0, 128
+    and 1023, and a third runs only if the confirming run points elsewhere.
+    Returns the codes, the readings of the default run and those of the chosen run."""
+    default = (trim.DEFAULT_GAIN, trim.DEFAULT_OFFSET)
+    first, _ = read_codes(corner, "trim_default", TRIM_STEPS, *default, at_trim_point=True)
+    confirmed = {}
+    codes = trim.choose(first, *default)
+    while codes not in confirmed and len(confirmed) < 2:
+        readings, _ = read_codes(corner, f"trim_{codes[0]}_{codes[1]}", CONFIRM_STEPS, *codes, at_trim_point=True)
+        confirmed[codes] = readings
+        codes = trim.choose(readings, *codes)
+    chosen = trim.best(confirmed)
+    return chosen, first, confirmed[chosen]
