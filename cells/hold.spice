@@ -7,10 +7,16 @@ xlate SHARE_Q PHI2 PHI2B share_late share_late_b VDD VSS dac_latch
 xtrack SHARE_Q share_late track_n VDD VSS dac_nand2
 xtrackdrive track_n TRACK TRACKB VDD VSS dac_drive wn=1 wp=2
 
+* series resistor, 5 kohm
+* it isolates the integrator ota from ch above 8 mhz, which keeps its tracking loop stable, and turns
+* the update step at vout into a 20 ns exponential that the v-to-i loop follows without slewing
+xriso VINT held sky130_fd_pr__res_generic_po w=0.5 l=52
+criso held VSS 2.6f
+
 * vint sits at 0.3 to 0.45 v, where the nfet carries the switch; the pfet (0.35 um, the lvt minimum) evens out the injection
-* 2 um lvt gives about 0.5 kohm, 2 ns with ch
-xholdn VINT TRACK VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xholdp VINT TRACKB VOUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um lvt, about 0.5 kohm, small against the series resistor
+xholdn held TRACK VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdp held TRACKB VOUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half-size dummies on vout take back the channel charge of the switch as it opens
 xdummyn VOUT TRACKB VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
