@@ -71,3 +71,13 @@ The input pair ran in triode at ff_085C_1v98 (0.10 V across it), and the pedesta
 The full-scale loop gain was 57 dB. The mirror and the PMOS current sources are now 2 um long. A 2 um second stage cost 13 degrees of margin, so it stays at 1 um, sized against the mirror to remove a 0.5 mV systematic offset.
 
 An early phase-margin run gave 49 degrees because the bench drove VINT from the 63 kohm VCM node. The bench now holds VCM with a large capacitor, so that VINT is as stiff as the integrator output that drives it.
+
+## Output hold
+
+The first hold closed at phi1 of clock 1, 2 ns after the reset switches of clock 12 opened. Their charge still moved VINT by 20 mV at that moment, so VOUT took a 1 mV step at every update and IOUT carried 0.23 mA (1.15 % of full scale) peak to peak at code 1023. A latch that copies the share enable during phi2 now holds the switch open until phi2 of clock 1, when VINT has settled, and the ripple fell to 0.17 % at typical.
+
+With the switch alone between VINT and CH, the integrator OTA saw 4 pF when the hold closed. Its tracking loop rang, and VOUT overshot a full-scale step by 18 mV (3.6 mA at IOUT). A 5 kohm res_generic_po in series with the switch isolates the OTA from CH above 8 MHz and turns each update into a 20 ns exponential at VOUT, so the step no longer overshoots.
+
+## Start-up
+
+The first start-up run from zero supply never drew any output current. The cascode gate of the reference diode comes from a mirror of the reference itself, so with no current anywhere the cascode stayed off and the IREF pin rose to 50 V in the bench. Every earlier bench had found the working state through its operating point. A diode-connected nfet from IREF to the cascode gate now lifts it until the reference conducts, and is reverse biased by about 0.3 V afterwards. The bias network then settles with time constants near 1 us (VCM and VREFRAW through their decoupling), so RESETN must stay low for 5 us after the supply has risen.
