@@ -5,10 +5,12 @@ export TMPDIR := /tmp
 
 RTL := rtl/sequencer.sv
 CORNER ?= tt_027C_1v80
+CROSSED := ss_m40C_1v62_rlow ff_085C_1v62_rhigh ff_085C_1v62_rlow ss_085C_1v98_rhigh
+BENCH ?= pm_refbuf
 
 PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all python test typical signoff clean
+.PHONY: all python test typical crossed signoff clean
 
 all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice
 
@@ -32,6 +34,10 @@ test: all python
 
 typical: all python
 	signoff sim signoff/shodac.toml transfer --corner $(CORNER) --samples 0
+
+# crossings of process, supply, temperature and passives beyond the signed-off corners
+crossed: all python
+	for corner in $(CROSSED); do signoff sim benches/crossed.toml $(BENCH) --corner $$corner --samples 0 || exit 1; done
 
 signoff: all python
 	signoff run signoff/shodac.toml

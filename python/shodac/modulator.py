@@ -95,12 +95,21 @@ def milliamps(figures, names):
     return [1000.0 * value for value in bench.need(figures, *names)]
 
 
-def read_codes(corner, name, sequence, gain_code, offset_code, *, at_trim_point, pa="1.0"):
-    """Held output current in mA at each code of [(code, updates), ...], and the ripple
-    (peak to peak within the same update) of each."""
+def read_codes(corner, name, sequence, gain_code, offset_code, *, at_trim_point, low_pa_updates=0):
+    """Held output current in mA at each code of [(code, updates), ...] with the PA node at 1.0 V,
+    and the ripple (peak to peak within the same update) of each. With `low_pa_updates`, the PA
+    node then steps to 0.4 V while the last code is held, and the current of the last of those
+    updates is returned as well (else None)."""
     schedule, windows, stop = steps(sequence)
     averages = [(f"code{code}", begin, end) for code, begin, end in windows]
     ripples = [(f"ripple{code}", begin, end) for code, begin, end in windows]
+    pa = "1.0"
+    if low_pa_updates:
+        turn = windows[-1][2]
+        low = held(sum(updates for _, updates in sequence) + low_pa_updates - 1)
+        averages.append(("pa_low", *low))
+        pa = f"pwl(0 1.0 {turn:.3f}n 1.0 {turn + 20.0:.3f}n 0.4)"
+        stop = low[1] + 1.0
     text = deck(corner, f"{name} at gain {gain_code}, offset {offset_code}", gain_code=gain_code,
                 offset_code=offset_code, schedule=schedule, pa=pa, stop_ns=stop,
                 at_trim_point=at_trim_point, averages=averages, ripples=ripples)
@@ -108,21 +117,32 @@ def read_codes(corner, name, sequence, gain_code, offset_code, *, at_trim_point,
     codes = [code for code, _, _ in windows]
     currents = milliamps(figures, [name for name, _, _ in averages])
     ripple = milliamps(figures, [name for name, _, _ in ripples])
-    return dict(zip(codes, currents)), dict(zip(codes, ripple))
+    low_pa = currents.pop() if low_pa_updates else None
+    return dict(zip(codes, currents)), dict(zip(codes, ripple)), low_pa
 
 
-def trim_search(corner):
+class Trim:
+    """Outcome of a trim search: the chosen codes, the readings at the default codes, and the
+    confirming run at the chosen codes (with its reading at 0.4 V on the PA node, if asked)."""
+
+    def __init__(self, codes, untrimmed, confirmed, low_pa):
+        self.gain, self.offset = codes
+        self.untrimmed = untrimmed
+        self.confirmed = confirmed
+        self.low_pa = low_pa
+
+
+def trim_search(corner, low_pa_updates=0):
     """Gain and offset codes at 27 C and 1.8 V with the corner's process and sample: a run at the
     default codes reads codes 128 and 1023, a confirming run at the chosen codes reads 0, 128
-    and 1023, and a third runs only if the confirming run points elsewhere.
-    Returns the codes, the readings of the default run and those of the chosen run."""
+    and 1023, and a third runs only if the confirming run points elsewhere."""
     default = (trim.DEFAULT_GAIN, trim.DEFAULT_OFFSET)
-    first, _ = read_codes(corner, "trim_default", TRIM_STEPS, *default, at_trim_point=True)
-    confirmed = {}
+    first, _, _ = read_codes(corner, "trim_default", TRIM_STEPS, *default, at_trim_point=True)
+    confirmed, low = {}, {}
     codes = trim.choose(first, *default)
     while codes not in confirmed and len(confirmed) < 2:
-        readings, _ = read_codes(corner, f"trim_{codes[0]}_{codes[1]}", CONFIRM_STEPS, *codes, at_trim_point=True)
-        confirmed[codes] = readings
-        codes = trim.choose(readings, *codes)
+        confirmed[codes], _, low[codes] = read_codes(corner, f"trim_{codes[0]}_{codes[1]}", CONFIRM_STEPS, *codes,
+                                                     at_trim_point=True, low_pa_updates=low_pa_updates)
+        codes = trim.choose(confirmed[codes], *codes)
     chosen = trim.best(confirmed)
-    return chosen, first, confirmed[chosen]
+    return Trim(chosen, first, confirmed[chosen], low[chosen])

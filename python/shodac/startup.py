@@ -73,7 +73,8 @@ def settle_us(time_ns, current_ma, release_ns, end_ns, band_ma=BAND_MA):
 
 
 def measure(corner):
-    (gain_code, offset_code), _, _ = modulator.trim_search(corner)
+    result = modulator.trim_search(corner)
+    gain_code, offset_code = result.gain, result.offset
     modulator.simulate(corner, "startup", deck(corner, gain_code, offset_code))
 
     data = np.loadtxt(corner.folder / "startup.txt", ndmin=2)

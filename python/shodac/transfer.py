@@ -7,10 +7,11 @@ HOLD_UPDATES = 5
 
 
 def measure(corner):
-    (gain_code, offset_code), _, _ = modulator.trim_search(corner)
+    result = modulator.trim_search(corner)
+    gain_code, offset_code = result.gain, result.offset
 
     sequence = [(code, FIRST_UPDATES if not index else HOLD_UPDATES) for index, code in enumerate(CODES)]
-    currents, ripples = modulator.read_codes(corner, "codes", sequence, gain_code, offset_code, at_trim_point=False)
+    currents, ripples, _ = modulator.read_codes(corner, "codes", sequence, gain_code, offset_code, at_trim_point=False)
 
     for code in CODES:
         print(f"code {code}: {currents[code]:.4f} mA, ripple {ripples[code]:.4f} mA")
