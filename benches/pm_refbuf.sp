@@ -2,15 +2,23 @@ pm_refbuf: reference buffer follower loop with its decoupling capacitor
 
 * fixture
 vdd VDD 0 {vdd}
-iref 0 IREF 5u
-riref IREF 0 10meg
+iref VDD IREF 5u
+riref VDD IREF 10meg
+
+* trim code 8, offset code 16
 rtrim0 TRIM0 0 1k
 rtrim1 TRIM1 0 1k
 rtrim2 TRIM2 0 1k
 rtrim3 TRIM3 VDD 1k
+roffset0 OFFSET0 0 1k
+roffset1 OFFSET1 0 1k
+roffset2 OFFSET2 0 1k
+roffset3 OFFSET3 0 1k
+roffset4 OFFSET4 VDD 1k
 
 * bias network, the buffer and their next stages
-xbias VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 0 0 0 0 VDD VREFRAW VCM FB SENSE IBREF VDD VDD VREF bias
+xbias VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 OFFSET2 OFFSET3 OFFSET4
++ VREFRAW VCM FB SENSE IBREF VDD VDD VREF bias
 xbuf VDD 0 VREFRAW VREF INN IBREF refbuf
 rsense SENSE 0 5
 
@@ -65,8 +73,10 @@ if found = 0
   let stop_here = no_crossing_found
 else
   let dc_gain = magnitude[0]
-  echo crossover at $&crossing Hz, dc loop gain $&dc_gain
+  let crossover_mhz = crossing/1e6
+  echo dc loop gain $&dc_gain
   echo pm_deg = $&pm
+  echo crossover_mhz = $&crossover_mhz
 end
 .endc
 .end

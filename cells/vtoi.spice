@@ -3,29 +3,53 @@
 * bias mirror
 * diode for the 5 uA that bias sinks, long for output resistance in both stages
 xmib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20 uA tail, four diode units
-xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* 25 ua tail, five diode units
+xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 * 50 uA second stage, ten diode units
 xmload gate IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * input pair
 * lvt with its well at vdd, so body effect lifts the tail and keeps the pair saturated at ff_085C_1v98
-* 10 uA each, wide for weak-inversion gm and l=1 for gain
-xm1 diode FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xm2 first VINT tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* lvt mirror keeps the pair drains low, l=2 for first-stage gain
-xm3 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm4 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* lvt pfet vth mismatch is 10.9 mV um, so 640 um2 a device leaves 0.61 mV of pair offset at one sigma
+* 12.5 ua each in moderate inversion, l=2 for gain
+xm1 diode FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+xm2 first VINT tail VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+* lvt mirror keeps the pair drains low
+* 72 um2 at about 0.2 V overdrive, gm near half the pair's, adds 0.43 mV of offset with its pole near 17 mhz
+xm3 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm4 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * second stage
-* w trimmed against the l=2 mirror so first sits at the diode voltage, no systematic offset
-xm6 gate first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* w trimmed against the l=6 mirror so first sits at the diode voltage, no systematic offset
+xm6 gate first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* miller capacitor
-* 0.2 pF sets the crossover, bottom plate on the low-impedance gate node
-xcc first gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* miller compensation
+* 0.54 pf sets the crossover, 1.6 to 2.5 mhz at 0.5 ma and 8 to 15 mhz at 20 ma
+* bottom plate on the low-impedance gate node
+xcc zero gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * bottom-plate parasitic estimate, 2% of cc
-ccbot gate VSS 4f
+ccbot gate VSS 11f
+* 10 kohm puts a left-half-plane zero near 35 mhz against the mirror pole, about 15 degrees at full scale
+* ten segments carry the poly area capacitance, 0.5 ff each
+xrz1 first rz1 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz2 rz1 rz2 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz3 rz2 rz3 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz4 rz3 rz4 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz5 rz4 rz5 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz6 rz5 rz6 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz7 rz6 rz7 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz8 rz7 rz8 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz9 rz8 rz9 sky130_fd_pr__res_generic_po w=0.5 l=10.37
+xrz10 rz9 zero sky130_fd_pr__res_generic_po w=0.5 l=10.37
+crz1 rz1 VSS 0.5f
+crz2 rz2 VSS 0.5f
+crz3 rz3 VSS 0.5f
+crz4 rz4 VSS 0.5f
+crz5 rz5 VSS 0.5f
+crz6 rz6 VSS 0.5f
+crz7 rz7 VSS 0.5f
+crz8 rz8 VSS 0.5f
+crz9 rz9 VSS 0.5f
 
 * output array
 * 48 fingers of 5 um carry 20 mA at 0.25 V drain-source at ss_m40C_1v62
@@ -56,9 +80,9 @@ xrs19 SENSE PGND sky130_fd_pr__res_generic_po w=12 l=22.71 r=8.8
 xrs20 SENSE PGND sky130_fd_pr__res_generic_po w=12 l=22.71 r=8.8
 
 * wire load estimates
-cwtail tail VSS 3f
-cwdiode diode VSS 2f
-cwfirst first VSS 3f
+cwtail tail VSS 10f
+cwdiode diode VSS 5f
+cwfirst first VSS 5f
 cwgate gate VSS 20f
 cwsense SENSE VSS 50f
 
