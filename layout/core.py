@@ -1,0 +1,387 @@
+import sys
+
+import gdstk
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "polyres": (66, 13), "capm": (89, 44),
+}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# cut, its size, and the pads (width, height) it needs below and above
+CUT = {"li": ("mcon", 0.17, (0.17, 0.33), (0.29, 0.29)), "m1": ("via1", 0.15, (0.26, 0.32), (0.26, 0.32)),
+       "m2": ("via2", 0.2, (0.28, 0.37), (0.5, 0.5)), "m3": ("via3", 0.2, (0.5, 0.5), (0.5, 0.5))}
+WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
+
+MIM_SIDE = 11.03
+# implant, inside the n-well, lvt
+KINDS = {"n": ("nsdm", False, False), "nlvt": ("nsdm", False, True), "p": ("psdm", True, False),
+         "plvt": ("psdm", True, True), "ptap": ("psdm", False, False), "ntap": ("nsdm", True, False)}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+    def box(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def wire(self, layer, points, width=None):
+        """Manhattan path as overlapping rectangles, square ends half a width past each point."""
+        half = (width or WIDTH[layer]) / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def label(self, layer, x, y, text):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def via(self, x, y, low, high):
+        """Stack of cuts from metal `low` up to metal `high`, centred on (x, y)."""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for below, above in zip(levels, levels[1:]):
+            cut, size, pad_below, pad_above = CUT[below]
+            self.box(cut, x, y, size)
+            self.box(below, x, y, *pad_below)
+            self.box(above, x, y, *pad_above)
+
+    def poly_contact(self, x, y):
+        self.box("poly", x, y, 0.33)
+        self.box("licon", x, y, 0.17)
+        self.box("npc", x, y, 0.37)
+        self.box("li", x, y, 0.17, 0.33)
+
+    def place(self, part, dx, dy, flip=False):
+        """Copy another drawing in, mirrored about y = 0 first if `flip`."""
+        for polygon in part.cell.polygons:
+            polygon = polygon.copy()
+            if flip:
+                polygon.mirror((0, 0), (1, 0))
+            self.cell.add(polygon.translate(dx, dy))
+        for label in part.cell.labels:
+            x, y = label.origin
+            self.label_raw(label.text, (x + dx, (-y if flip else y) + dy), label.layer, label.texttype)
+
+    def label_raw(self, text, origin, layer, texttype):
+        self.cell.add(gdstk.Label(text, origin, layer=layer, texttype=texttype))
+
+
+def moved(pins, dx, dy, flip=False):
+    """Pin table of a part placed by Drawing.place."""
+    out = {}
+    for name, value in pins.items():
+        if name in ("size", "nets"):
+            out[name] = value
+        elif isinstance(value, list):
+            out[name] = [(x + dx, (-y if flip else y) + dy) for x, y in value]
+        else:
+            x, y = value
+            out[name] = (x + dx, (-y if flip else y) + dy)
+    return out
+
+
+def mos(kind, w, l, nets, both=False):
+    """Diffusion strip with its gates, in local coordinates (diffusion from y = 0 to w).
+
+    `nets` alternates source/drain and gate nets: [sd0, g0, sd1, g1, ..., sdN]. Every
+    source/drain gets a met1 strip over the diffusion and every gate a met1 pad above it.
+    Returns the drawing and its pins: (x, y) at each strip's middle and each gate pad.
+    With `both`, every gate also gets a pad below the diffusion (pins g0b, g1b, ...)."""
+    part = Drawing("mos")
+    gates = nets[1::2]
+    count = len(gates)
+    x = 0.06
+    strips, poles = [], []
+    for index in range(count + 1):
+        strips.append(x)
+        if index == count:
+            break
+        shared = 0 < index + 1 < count and gates[index] == gates[index + 1]
+        gap_after = 0.06 if index + 1 == count or shared else max(0.06, (0.54 - l - 0.17) / 2)
+        gap_before = 0.06 if index == 0 or gates[index - 1] == gates[index] else max(0.06, (0.54 - l - 0.17) / 2)
+        poles.append(x + 0.17 + gap_before)
+        x = x + 0.17 + gap_before + l + gap_after
+    length = strips[-1] + 0.17 + 0.06
+    part.rect("diff", 0, 0, length, w)
+
+    # source and drain contacts, li and met1 strips
+    contacts = max(1, int((w - 0.29) / 0.34) + 1)
+    first = (w - (contacts * 0.34 - 0.17)) / 2
+    li_length = contacts * 0.34 - 0.01
+    cuts = max(1, int((li_length - 0.17) / 0.36) + 1)
+    first_cut = first - 0.08 + (li_length - (cuts * 0.36 - 0.19)) / 2
+    pins = {}
+    for index, left in enumerate(strips):
+        for k in range(contacts):
+            part.rect("licon", left, first + k * 0.34, left + 0.17, first + k * 0.34 + 0.17)
+        part.rect("li", left, first - 0.08, left + 0.17, first + (contacts - 1) * 0.34 + 0.25)
+        for k in range(cuts):
+            part.rect("mcon", left, first_cut + k * 0.36, left + 0.17, first_cut + k * 0.36 + 0.17)
+        low = min(first_cut - 0.06, w / 2 - 0.185)
+        high = max(first_cut + (cuts - 1) * 0.36 + 0.23, w / 2 + 0.185)
+        part.rect("m1", left - 0.03, low, left + 0.2, high)
+        pins[f"sd{index}"] = (left + 0.085, w / 2)
+
+    # gates, each with a contact pad above the diffusion
+    pad_y = w + 0.2 + 0.165
+    sides = [(pad_y, "")] + ([(-0.365, "b")] if both else [])
+    for index, pole in enumerate(poles):
+        centre = pole + l / 2
+        part.rect("poly", pole, min(-0.13, sides[-1][0]), pole + l, pad_y)
+        for y, suffix in sides:
+            part.poly_contact(centre, y)
+            part.via(centre, y, "li", "m1")
+            pins[f"g{index}{suffix}"] = (centre, y)
+            if index and gates[index] == gates[index - 1]:
+                previous = poles[index - 1] + l / 2
+                part.rect("poly", previous, y - 0.165, centre, y + 0.165)
+                part.rect("npc", previous, y - 0.185, centre, y + 0.185)
+                part.rect("li", previous, y - 0.085, centre, y + 0.085)
+                part.rect("m1", previous, y - 0.145, centre, y + 0.145)
+
+    # implants and well
+    n_type = kind.startswith("n")
+    part.rect("nsdm" if n_type else "psdm", -0.125, -0.125, length + 0.125, w + 0.125)
+    if kind.endswith("lvt"):
+        part.rect("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+    if not n_type:
+        part.rect("nwell", -0.18, -0.18, length + 0.18, w + 0.18)
+    pins["size"] = (length, w)
+    pins["nets"] = nets
+    return part, pins
+
+
+def tap(kind, width, height):
+    """Substrate (kind "p") or well (kind "n") tie with li and met1 over it, lower-left at the origin."""
+    part = Drawing("tap")
+    part.rect("tap", 0, 0, width, height)
+    part.rect("psdm" if kind == "p" else "nsdm", -0.125, -0.125, width + 0.125, height + 0.125)
+    if kind == "n":
+        part.rect("nwell", -0.18, -0.18, width + 0.18, height + 0.18)
+    across = max(1, int((width - 0.24 - 0.17) / 0.34) + 1)
+    up = max(1, int((height - 0.24 - 0.17) / 0.34) + 1)
+    x0 = (width - (across * 0.34 - 0.17)) / 2
+    y0 = (height - (up * 0.34 - 0.17)) / 2
+    for i in range(across):
+        for j in range(up):
+            part.rect("licon", x0 + i * 0.34, y0 + j * 0.34, x0 + i * 0.34 + 0.17, y0 + j * 0.34 + 0.17)
+    part.rect("li", x0 - 0.08, y0 - 0.08, x0 + across * 0.34 - 0.09, y0 + up * 0.34 - 0.09)
+    across = max(1, int((width - 0.17) / 0.36) + 1)
+    up = max(1, int((height - 0.17) / 0.36) + 1)
+    x0 = (width - (across * 0.36 - 0.19)) / 2
+    y0 = (height - (up * 0.36 - 0.19)) / 2
+    for i in range(across):
+        for j in range(up):
+            part.rect("mcon", x0 + i * 0.36, y0 + j * 0.36, x0 + i * 0.36 + 0.17, y0 + j * 0.36 + 0.17)
+    part.rect("li", x0, y0, x0 + across * 0.36 - 0.19, y0 + up * 0.36 - 0.19)
+    part.rect("m1", x0 - 0.06, y0 - 0.06, x0 + across * 0.36 - 0.13, y0 + up * 0.36 - 0.13)
+    return part
+
+
+def mim(side=MIM_SIDE, offset=0.0):
+    """MIM unit with its lower-left capm corner at the origin, top plate on a met4 strap up its middle.
+
+    The strap is kept narrow because Magic counts met4 over the capm as coupling to the bottom plate."""
+    part = Drawing("mim")
+    part.rect("capm", 0, 0, side, side)
+    part.rect("m3", -0.14, -0.14, side + 0.14, side + 0.14)
+    count = int((side - 0.68 - 0.2) / 0.6) + 1
+    start = (side - (count - 1) * 0.6) / 2
+    middle = side / 2 + offset
+    for j in range(count):
+        part.box("via3", middle, start + j * 0.6, 0.2)
+    part.rect("m4", middle - 0.25, start - 0.25, middle + 0.25, start + (count - 1) * 0.6 + 0.25)
+    return part
+
+
+# dac array: two real rows of six units in a ring of dummies
+PITCH = 13.0
+GAP_OUTER = 4.2
+GAP_MIDDLE = 7.98
+DAC_ROWS = ["A B C C B A", "C B A A B C"]
+TOP_PLATE = {"A": "c1top", "B": "vdac", "C": "cdtop"}
+BOTTOM_PLATE = {"A": "c1bottom", "B": "c2bottom", "C": "cdbottom"}
+# sharing lanes in the middle gap, from its lower edge: (net or VSS shield, bottom, top)
+LANES = [("VSS", 1.34, 1.84), ("C", 2.14, 2.64), ("VSS", 2.94, 3.44), ("B", 3.74, 4.24),
+         ("VSS", 4.54, 5.04), ("A", 5.34, 5.84), ("VSS", 6.14, 6.64)]
+# bottom-plate lanes in the gap outside each real row, from the row's plates outward
+BOTTOM_LANES = {"inner": (0.0, 0.74), "middle": (1.34, 1.84), "outer": (2.14, 2.64)}
+
+
+def dac_array():
+    """C1, C2 and Cd (A, B, C) in common centroid; column -1 and 6 and the outer rows are dummies.
+
+    The top plates leave through met4 stubs into met3 lanes in the middle gap. Every net has
+    two short and two long stubs, or four of middle length, so each lane sees the same length
+    of stub and the same crossings; VSS shields between the lanes even out their sides."""
+    part = Drawing("dac_array")
+    unit = mim()
+    side = MIM_SIDE
+    row_y = {"bottom": 0.0}
+    row_y["lower"] = side + GAP_OUTER
+    row_y["upper"] = row_y["lower"] + side + GAP_MIDDLE
+    row_y["top"] = row_y["upper"] + side + GAP_OUTER
+    gap = row_y["lower"] + side
+    centre = {c: (c + 1) * PITCH + side / 2 for c in range(-1, 7)}
+    pins = {}
+
+    def strap(x, y0, y1):
+        part.rect("m4", x - 0.25, y0, x + 0.25, y1)
+
+    # dummies: top plate tied to the bottom plate through a met3 tab, straps to VSS bars
+    bar_low, bar_high = -3.0, row_y["top"] + side + 3.0
+    for c in range(-1, 7):
+        for row in ("bottom", "lower", "upper", "top"):
+            if row in ("lower", "upper") and 0 <= c <= 5:
+                continue
+            part.place(unit, centre[c] - side / 2, row_y[row])
+            outward = -1 if row in ("bottom", "lower") else 1
+            edge = row_y[row] + (side if outward > 0 else 0)
+            part.rect("m3", centre[c] - 0.5, edge, centre[c] + 0.5, edge + outward * 1.0)
+            part.via(centre[c], edge + outward * 0.6, "m3", "m4")
+    for c in (-1, 6):
+        strap(centre[c], bar_low, bar_high)
+    for c in range(0, 6):
+        strap(centre[c], bar_low, row_y["bottom"] + 1)
+        strap(centre[c], row_y["top"] + side - 1, bar_high)
+    part.rect("m4", centre[-1] - 1.0, bar_low - 1.0, centre[6] + 1.0, bar_low)
+    part.rect("m4", centre[-1] - 1.0, bar_high, centre[6] + 1.0, bar_high + 1.0)
+    pins["VSS"] = (centre[-1], bar_low - 0.5)
+
+    # real units, top-plate stubs into the middle gap; the rows' straps are offset so that
+    # the stubs of one column pass each other
+    lane_y = {name: gap + (low + high) / 2 for name, low, high in LANES if name != "VSS"}
+    for row, pattern in zip(("upper", "lower"), DAC_ROWS):
+        offset = -0.75 if row == "upper" else 0.75
+        for c, name in enumerate(pattern.split()):
+            part.place(mim(offset=offset), centre[c] - side / 2, row_y[row])
+            end, x = lane_y[name], centre[c] + offset
+            if row == "upper":
+                strap(x, end - 0.25, row_y[row] + 1)
+            else:
+                strap(x, row_y[row] + side - 1, end + 0.25)
+            part.via(x, end, "m3", "m4")
+
+    # lanes and shields; shields tie to the dummy column straps
+    lane_left = centre[-1] - side / 2 - 2.0
+    lane_right = centre[6] - 1.0
+    for name, low, high in LANES:
+        if name == "VSS":
+            part.rect("m3", centre[-1] - 0.5, gap + low, centre[6] + 0.5, gap + high)
+            for c in (-1, 6):
+                part.via(centre[c], gap + (low + high) / 2, "m3", "m4")
+        else:
+            part.rect("m3", lane_left, gap + low, lane_right, gap + high)
+            pins[TOP_PLATE[name]] = (lane_left, gap + (low + high) / 2)
+
+    # bottom plates: nested lanes outside each real row, joined across the middle gap in met2
+    for row, pattern in zip(("upper", "lower"), DAC_ROWS):
+        names = pattern.split()
+        outward = 1 if row == "upper" else -1
+        edge = row_y[row] + (side if outward > 0 else 0)
+        for name in "ABC":
+            columns = [c for c, other in enumerate(names) if other == name]
+            reach = {2: "inner", 1: "middle", 0: "outer"}[min(columns)]
+            low, high = BOTTOM_LANES[reach]
+            y0, y1 = edge + outward * low, edge + outward * high
+            if reach == "inner":
+                part.rect("m3", centre[2] - side / 2 - 0.14, y0, centre[3] + side / 2 + 0.14, y1)
+            else:
+                left = centre[min(columns)] - 0.5
+                if reach == "outer" and name == ("A" if row == "upper" else "C"):
+                    left = lane_left
+                part.rect("m3", left, y0, centre[max(columns)] + 0.5, y1)
+                for c in columns:
+                    part.rect("m3", centre[c] - 0.5, edge, centre[c] + 0.5, y1)
+            y_mid = (y0 + y1) / 2 if reach != "inner" else edge + outward * 0.45
+            if reach == "outer" and left == lane_left:
+                pins[BOTTOM_PLATE[name]] = (lane_left, y_mid)
+            if name == "B" and row == "upper":
+                part.via(centre[1] - 0.2, y_mid, "m2", "m3")
+                part.wire("m2", [(centre[1] - 0.2, y_mid), (lane_left, y_mid)], 0.4)
+                pins[BOTTOM_PLATE[name]] = (lane_left, y_mid)
+            # crossing of the middle gap, each net in its own column gap
+            cross = {"A": (2, 0.6), "C": (2, -0.6), "B": (1, 0.0)}[name]
+            x_cross = (centre[cross[0]] + centre[cross[0] + 1]) / 2 + cross[1]
+            part.via(x_cross, y_mid, "m2", "m3")
+    for name in "ABC":
+        cross = {"A": (2, 0.6), "C": (2, -0.6), "B": (1, 0.0)}[name]
+        x_cross = (centre[cross[0]] + centre[cross[0] + 1]) / 2 + cross[1]
+        ys = []
+        for row, pattern in zip(("upper", "lower"), DAC_ROWS):
+            columns = [c for c, other in enumerate(pattern.split()) if other == name]
+            reach = {2: "inner", 1: "middle", 0: "outer"}[min(columns)]
+            low, high = BOTTOM_LANES[reach]
+            outward = 1 if row == "upper" else -1
+            edge = row_y[row] + (side if outward > 0 else 0)
+            ys.append((edge + outward * (low + high) / 2) if reach != "inner" else edge + outward * 0.45)
+        part.wire("m2", [(x_cross, ys[0]), (x_cross, ys[1])], 0.4)
+    return part, pins
+
+
+def row(items, buses, both=False):
+    """Devices left to right, diffusion from y = 0 up, gate pads below (and above with `both`).
+
+    items: (name, kind, w, l, nets) for a transistor, (name, "ptap" or "ntap", width, height, net)
+    for a tie, or (None, "space", dx). buses: {net: y}, a met2 bus at height y over the row
+    with a via onto every strip and tie of that net. Pins are keyed "name.sd0", "name.g0", ..."""
+    part = Drawing("row")
+    pins, strips, extents = {}, [], []
+    x = 0.0
+    for item in items:
+        name, kind = item[0], item[1]
+        if kind == "space":
+            x += item[2]
+            continue
+        if kind in ("ptap", "ntap"):
+            width, height, net = item[2:]
+            part.place(tap(kind[0], width, height), x, 0)
+            pins[f"{name}.sd0"] = (x + width / 2, height / 2)
+            strips.append((net, x + width / 2, 0, height))
+            extents.append((kind, x, x + width, height))
+            x += width
+            continue
+        w, l, nets = item[2:]
+        device, local = mos(kind, w, l, nets, both)
+        part.place(device, x, w, flip=True)
+        for key, value in moved(local, x, w, flip=True).items():
+            if key not in ("size", "nets"):
+                pins[f"{name}.{key}"] = value
+        for index, net in enumerate(nets[0::2]):
+            strips.append((net, x + local[f"sd{index}"][0], 0, w))
+        extents.append((kind, x, x + local["size"][0], w))
+        x += local["size"][0]
+
+    # implants, lvtn and well bridged between neighbours of one type
+    for (kind_a, _, end, high_a), (kind_b, start, _, high_b) in zip(extents, extents[1:]):
+        implant_a, well_a, lvt_a = KINDS[kind_a]
+        implant_b, well_b, lvt_b = KINDS[kind_b]
+        high = min(high_a, high_b)
+        if implant_a == implant_b and well_a == well_b:
+            part.rect(implant_a, end, -0.125, start, high + 0.125)
+        if lvt_a and lvt_b:
+            part.rect("lvtn", end, -0.18, start, high + 0.18)
+        if well_a and well_b:
+            part.rect("nwell", end, -0.18, start, high + 0.18)
+    for net, y in buses.items():
+        xs = [sx for other, sx, low, high in strips if other == net and low + 0.2 <= y <= high - 0.2]
+        for sx in xs:
+            part.via(sx, y, "m1", "m2")
+        if xs:
+            part.wire("m2", [(min(xs), y), (max(xs), y)], 0.32)
+            pins[f"bus.{net}"] = (min(xs), y)
+            pins[f"bus.{net}.right"] = (max(xs), y)
+    pins["width"] = (x, 0)
+    return part, pins
