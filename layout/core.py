@@ -13,7 +13,7 @@ METALS = ["li", "m1", "m2", "m3", "m4"]
 
 # cut, its size, and the pads (width, height) it needs below and above
 CUT = {"li": ("mcon", 0.17, (0.17, 0.33), (0.29, 0.29)), "m1": ("via1", 0.15, (0.26, 0.32), (0.26, 0.32)),
-       "m2": ("via2", 0.2, (0.28, 0.37), (0.5, 0.5)), "m3": ("via3", 0.2, (0.5, 0.5), (0.5, 0.5))}
+       "m2": ("via2", 0.2, (0.37, 0.28), (0.5, 0.5)), "m3": ("via3", 0.2, (0.5, 0.5), (0.5, 0.5))}
 WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 
 MIM_SIDE = 11.03
@@ -384,4 +384,157 @@ def row(items, buses, both=False):
             pins[f"bus.{net}"] = (min(xs), y)
             pins[f"bus.{net}.right"] = (max(xs), y)
     pins["width"] = (x, 0)
+    return part, pins
+
+
+def plate_array(columns, rows, top_nets, bus_nets):
+    """Units on a shared met3 bottom plate, one met4 strap up each column.
+
+    top_nets[c] names column c's top plate; bus_nets lists the buses below the array from the
+    top down, ("m3" or "m4", net). A strap ends on its own bus with a via, or passes the
+    met3 ones. Pins: each bus's left end, and "plate" on the bottom sheet's lower-left corner."""
+    part = Drawing("plates")
+    side = MIM_SIDE
+    for c in range(columns):
+        for r in range(rows):
+            part.place(mim(), c * PITCH, r * PITCH)
+    width = (columns - 1) * PITCH + side
+    part.rect("m3", -0.14, -0.14, width + 0.14, (rows - 1) * PITCH + side + 0.14)
+    pins = {"plate": (-0.14, -0.14)}
+    bus_y = {}
+    y = -1.34
+    for layer, net in bus_nets:
+        bus_y[net] = (layer, y - 0.25)
+        columns_on = [c for c in range(columns) if top_nets[c] == net]
+        left = min(columns_on) * PITCH + side / 2 - 0.5
+        right = max(columns_on) * PITCH + side / 2 + 0.5
+        part.rect(layer, left, y - 0.5, right, y)
+        pins[net] = (left, y - 0.25)
+        pins[net + ".right"] = (right, y - 0.25)
+        y -= 0.9
+    for c in range(columns):
+        layer, end = bus_y[top_nets[c]]
+        x = c * PITCH + side / 2
+        part.rect("m4", x - 0.25, end - 0.25, x + 0.25, (rows - 1) * PITCH + side - 0.4)
+        if layer == "m3":
+            part.via(x, end, "m3", "m4")
+    return part, pins
+
+
+def units(pattern, unit_nets, close):
+    """Strip nets from a sequence of two-finger units: pattern "ABBA", unit_nets {"A": [s, g, d, g]}."""
+    nets = []
+    for key in pattern:
+        nets += unit_nets[key]
+    return nets + [close]
+
+
+def resistor(d, x, y, length, width=0.5):
+    """res_generic_po along y from (x, y), width centred on x; returns both head contacts (li)."""
+    d.rect("poly", x - width / 2, y - 0.5, x + width / 2, y + length + 0.5)
+    d.rect("polyres", x - width / 2, y, x + width / 2, y + length)
+    heads = []
+    for yc in (y - 0.3, y + length + 0.3):
+        d.box("licon", x, yc, 0.17)
+        d.box("li", x, yc, 0.33, 0.17)
+        d.box("npc", x, yc, max(width, 0.27) + 0.2, 0.57)
+        heads.append((x, yc))
+    return heads
+
+
+def ota():
+    """Integrator OTA, its Miller capacitor and zero resistor. Pins are in the block's own frame."""
+    part = Drawing("ota")
+
+    # pmos row: bias, tail and output mirrors share one strip; the input pair is ABBAABBA
+    mirror = units("OOOOTTBTTOOOOO", {"O": ["VDD", "IB", "VINT", "IB"], "T": ["VDD", "IB", "tail", "IB"],
+                                      "B": ["VDD", "IB", "IB", "IB"]}, "VDD")
+    pair = units("ABBAABBA", {"A": ["tail", "SUM", "diode", "SUM"], "B": ["tail", "VCM", "first", "VCM"]}, "tail")
+    upper, p = row([("left", "ntap", 0.5, 2.0, "VDD"), (None, "space", 0.4),
+                    ("mirror", "p", 2.0, 1.0, mirror), (None, "space", 1.0),
+                    ("pair", "plvt", 5.0, 1.0, pair), (None, "space", 0.4),
+                    ("right", "ntap", 0.5, 5.0, "VDD")],
+                   {"VDD": 0.3, "IB": 0.76, "tail": 1.22, "VINT": 1.68, "diode": 2.6, "first": 3.8})
+    part.place(upper, 0, 0)
+    start, end = p["mirror.sd0"][0] - 0.2, p["mirror.sd28"][0] + 0.2
+    part.place(tap("n", end - start, 0.42), start, 2.55)
+    part.rect("nwell", start - 0.3, 1.0, p["pair.sd0"][0], 3.15)
+    part.rect("nsdm", -0.125, 2.0, start + 0.1, 3.095)
+
+    # nmos row, flipped so that its gate pads face the pmos pads
+    load = units("ABBA", {"A": ["VSS", "diode", "diode", "diode"], "B": ["VSS", "diode", "first", "diode"]}, "VSS")
+    output = units("O" * 9, {"O": ["VSS", "first", "VINT", "first"]}, "VSS")
+    lower_y = -4.0
+    lower, n = row([("left", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
+                    ("output", "nlvt", 1.0, 1.0, output), (None, "space", 0.4),
+                    ("middle", "ptap", 0.5, 1.0, "VSS"), (None, "space", 18.7),
+                    ("load", "nlvt", 1.0, 1.0, load), (None, "space", 0.4),
+                    ("right", "ptap", 0.5, 1.0, "VSS")],
+                   {"VSS": 0.3, "VINT": 0.76, "first": 0.76})
+    part.place(lower, 0, lower_y, flip=True)
+    n = moved(n, 0, lower_y, flip=True)
+    pad = lower_y + 0.365
+
+    # diode-connected strips down to their gate bars
+    for key in ("mirror.sd13",):
+        x = p[key][0]
+        part.rect("m1", x - 0.115, -0.4, x + 0.115, 0.3)
+    for key in ("load.sd1", "load.sd7"):
+        x = n[key][0]
+        part.rect("m1", x - 0.115, lower_y - 0.3, x + 0.115, pad + 0.1)
+
+    # input pair gates: sum on met2 below the pads, vcm on met3 along them
+    sum_y = -1.1
+    for g in (0, 6, 14):
+        x, y = p[f"pair.g{g}"]
+        part.via(x, y, "m1", "m2")
+        part.wire("m2", [(x, y), (x, sum_y)], 0.26)
+    part.wire("m2", [(p["pair.g0"][0], sum_y), (p["pair.g14"][0], sum_y)], 0.32)
+    for g in (2, 10):
+        part.via(*p[f"pair.g{g}"], "m1", "m3")
+    part.wire("m3", [p["pair.g2"], p["pair.g10"]], 0.5)
+
+    # diode, first and vint cross the channel on met4
+    x_first = n["load.g3"][0]
+    x_diode = n["load.g6"][0]
+    x_vint = n["output.sd9"][0]
+    part.via(x_diode, p["bus.diode"][1], "m2", "m4")
+    part.via(x_diode, pad, "m1", "m4")
+    part.wire("m4", [(x_diode, p["bus.diode"][1]), (x_diode, pad)], 0.5)
+    part.via(x_first, p["bus.first"][1], "m2", "m4")
+    part.via(x_first, n["bus.first"][1], "m2", "m4")
+    part.via(x_vint, p["bus.VINT"][1], "m2", "m4")
+    part.via(x_vint, n["bus.VINT"][1], "m2", "m4")
+    part.wire("m4", [(x_vint, p["bus.VINT"][1]), (x_vint, n["bus.VINT"][1] - 3.0)], 0.5)
+
+    # output gates to first along the pad level
+    bar_end = n["output.g17"]
+    part.via(*bar_end, "m1", "m2")
+    part.wire("m2", [bar_end, (x_first, pad)], 0.32)
+    part.via(x_first, pad, "m2", "m4")
+
+    # zero resistor, ten segments in series below the nmos row, then cc
+    top_y = lower_y - 1.0 - 1.5
+    heads = []
+    for k in range(10):
+        x = 38.0 - k * 1.2
+        heads.append(resistor(part, x, top_y - 6.0, 6.0))
+    for k in range(9):
+        end = 0 if k % 2 == 0 else 1
+        part.wire("li", [heads[k][end], heads[k + 1][end]], 0.17)
+    first_head = heads[0][1]
+    part.via(*first_head, "li", "m4")
+    part.wire("m4", [(x_first, p["bus.first"][1]), (x_first, top_y + 0.6), (first_head[0], top_y + 0.6), first_head], 0.5)
+    zero_head = heads[9][1]
+    part.via(*zero_head, "li", "m4")
+
+    cc_x, cc_y = 41.0, top_y - 15.0
+    part.place(mim(13.5), cc_x, cc_y)
+    part.wire("m4", [zero_head, (zero_head[0], cc_y + 13.5 / 2), (cc_x + 6.75, cc_y + 13.5 / 2)], 0.5)
+    part.wire("m4", [(x_vint, n["bus.VINT"][1]), (x_vint, cc_y - 2.0), (cc_x + 6.75, cc_y - 2.0)], 0.5)
+    part.via(cc_x + 6.75, cc_y - 2.0, "m3", "m4")
+    part.rect("m3", cc_x + 6.25, cc_y - 2.25, cc_x + 7.25, cc_y)
+
+    pins = {"VDD": p["bus.VDD"], "VSS": n["bus.VSS"], "IB": p["mirror.g0"], "VCM": p["pair.g2"],
+            "SUM": (p["pair.g0"][0], sum_y), "VINT": (x_vint, cc_y - 2.0)}
     return part, pins
