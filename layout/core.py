@@ -12,7 +12,7 @@ TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5
 METALS = ["li", "m1", "m2", "m3", "m4"]
 
 # cut, its size, and the pads (width, height) it needs below and above
-CUT = {"li": ("mcon", 0.17, (0.17, 0.33), (0.29, 0.29)), "m1": ("via1", 0.15, (0.26, 0.32), (0.26, 0.32)),
+CUT = {"li": ("mcon", 0.17, (0.17, 0.33), (0.26, 0.32)), "m1": ("via1", 0.15, (0.26, 0.32), (0.26, 0.32)),
        "m2": ("via2", 0.2, (0.37, 0.28), (0.5, 0.5)), "m3": ("via3", 0.2, (0.5, 0.5), (0.5, 0.5))}
 WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 
@@ -63,36 +63,41 @@ class Drawing:
         self.box("npc", x, y, 0.37)
         self.box("li", x, y, 0.17, 0.33)
 
-    def place(self, part, dx, dy, flip=False):
-        """Copy another drawing in, mirrored about y = 0 first if `flip`."""
+    def place(self, part, dx, dy, flip=False, mirror=False):
+        """Copy another drawing in, mirrored about y = 0 first if `flip`, about x = 0 if `mirror`."""
         for polygon in part.cell.polygons:
             polygon = polygon.copy()
             if flip:
                 polygon.mirror((0, 0), (1, 0))
+            if mirror:
+                polygon.mirror((0, 0), (0, 1))
             self.cell.add(polygon.translate(dx, dy))
         for label in part.cell.labels:
             x, y = label.origin
-            self.label_raw(label.text, (x + dx, (-y if flip else y) + dy), label.layer, label.texttype)
+            self.label_raw(label.text, ((-x if mirror else x) + dx, (-y if flip else y) + dy),
+                           label.layer, label.texttype)
 
     def label_raw(self, text, origin, layer, texttype):
         self.cell.add(gdstk.Label(text, origin, layer=layer, texttype=texttype))
 
 
-def moved(pins, dx, dy, flip=False):
+def moved(pins, dx, dy, flip=False, mirror=False):
     """Pin table of a part placed by Drawing.place."""
+    def point(x, y):
+        return (-x if mirror else x) + dx, (-y if flip else y) + dy
+
     out = {}
     for name, value in pins.items():
         if name in ("size", "nets"):
             out[name] = value
         elif isinstance(value, list):
-            out[name] = [(x + dx, (-y if flip else y) + dy) for x, y in value]
+            out[name] = [point(*item) for item in value]
         else:
-            x, y = value
-            out[name] = (x + dx, (-y if flip else y) + dy)
+            out[name] = point(*value)
     return out
 
 
-def mos(kind, w, l, nets, both=False):
+def mos(kind, w, l, nets, both=False, gap=0.06):
     """Diffusion strip with its gates, in local coordinates (diffusion from y = 0 to w).
 
     `nets` alternates source/drain and gate nets: [sd0, g0, sd1, g1, ..., sdN]. Every
@@ -109,8 +114,8 @@ def mos(kind, w, l, nets, both=False):
         if index == count:
             break
         shared = 0 < index + 1 < count and gates[index] == gates[index + 1]
-        gap_after = 0.06 if index + 1 == count or shared else max(0.06, (0.54 - l - 0.17) / 2)
-        gap_before = 0.06 if index == 0 or gates[index - 1] == gates[index] else max(0.06, (0.54 - l - 0.17) / 2)
+        gap_after = gap if index + 1 == count or shared else max(gap, (0.54 - l - 0.17) / 2)
+        gap_before = gap if index == 0 or gates[index - 1] == gates[index] else max(gap, (0.54 - l - 0.17) / 2)
         poles.append(x + 0.17 + gap_before)
         x = x + 0.17 + gap_before + l + gap_after
     length = strips[-1] + 0.17 + 0.06
@@ -279,7 +284,7 @@ def dac_array():
     lane_right = centre[6] - 1.0
     for name, low, high in LANES:
         if name == "VSS":
-            part.rect("m3", centre[-1] - 0.5, gap + low, centre[6] + 0.5, gap + high)
+            part.rect("m3", lane_left + 1.0, gap + low, centre[6] + 0.5, gap + high)
             for c in (-1, 6):
                 part.via(centre[c], gap + (low + high) / 2, "m3", "m4")
         else:
@@ -308,7 +313,7 @@ def dac_array():
             y_mid = (y0 + y1) / 2 if reach != "inner" else edge + outward * 0.45
             if reach == "outer" and left == lane_left:
                 pins[BOTTOM_PLATE[name]] = (lane_left, y_mid)
-            if name == "B" and row == "upper":
+            if name == "B" and row == "lower":
                 part.via(centre[1] - 0.2, y_mid, "m2", "m3")
                 part.wire("m2", [(centre[1] - 0.2, y_mid), (lane_left, y_mid)], 0.4)
                 pins[BOTTOM_PLATE[name]] = (lane_left, y_mid)
@@ -538,3 +543,319 @@ def ota():
     pins = {"VDD": p["bus.VDD"], "VSS": n["bus.VSS"], "IB": p["mirror.g0"], "VCM": p["pair.g2"],
             "SUM": (p["pair.g0"][0], sum_y), "VINT": (x_vint, cc_y - 2.0)}
     return part, pins
+
+
+# logic gates as aligned nmos and pmos strips, columns of strips and gates shared by both
+def inv(a, y, wn=0.42, wp=0.84, l=0.15):
+    if max(wn, wp) > 2.0:
+        return [dict(n=[y, a, "VSS", a, y], p=[y, a, "VDD", a, y], wn=wn / 2, wp=wp / 2, l=l)]
+    return [dict(n=[y, a, "VSS"], p=[y, a, "VDD"], wn=wn, wp=wp, l=l)]
+
+
+def nand2(a, b, y, wn=0.84, wp=0.84):
+    return [dict(n=[y, a, "_", b, "VSS"], p=[y, a, "VDD", b, y], wn=wn, wp=wp, l=0.15)]
+
+
+def nand3(a, b, c, y, wn=1.26, wp=0.84):
+    return [dict(n=[y, a, "_", b, "_", c, "VSS"], p=[y, a, "VDD", b, y, c, "VDD"], wn=wn, wp=wp, l=0.15)]
+
+
+def nor2(a, b, y, wn=0.42, wp=1.68):
+    return [dict(n=[y, b, "VSS", a, y], p=[y, b, "_", a, "VDD"], wn=wn, wp=wp, l=0.15)]
+
+
+def latch(d, en, enb, q, qb, s):
+    gate = dict(wn=0.42, wp=0.42, l=0.15)
+    return ([dict(n=[d, en, s], p=[d, enb, s], **gate)] + inv(s, qb) + inv(qb, q)
+            + [dict(n=[q, enb, s], p=[q, en, s], **gate)])
+
+
+def drive(request, on, onb, wn=1.0, wp=2.0):
+    return inv(request, on, wn / 2, wp / 2) + inv(on, onb, wn, wp)
+
+
+def jumper(net):
+    """A bare met1 column that joins a net's tracks in both halves of a row."""
+    return [dict(jumper=net)]
+
+
+TRACK0, TRACK_PITCH = 3.71, 0.46
+
+
+def logic_row(cells, tracks, count, links=()):
+    """One row of gates between a VSS rail (y = 0) and a VDD rail, wired on met2 tracks.
+
+    cells: list of stacks from the gate functions. tracks: {net: index or [indices]} for every
+    net with a pin in the row. links: (net, track, x) points where a met3 line lands on a track.
+    Pins are met1 columns through the middle of the row; a column whose nmos and pmos nets
+    differ is split, its lower half serving tracks below count / 2 and its upper half the rest.
+    A pin lands on the first of its net's tracks that it reaches, a jumper on all of them."""
+    part = Drawing("logic")
+    n_top = 2.9
+    last = TRACK0 + (count - 1) * TRACK_PITCH
+    p_pad = last + 0.445
+    p_bottom = p_pad + 0.365
+    vdd_y = p_bottom + 2.66
+    middle = TRACK0 + (count / 2 - 0.5) * TRACK_PITCH
+    pins = []
+    x = 0.6
+    for stack in cells:
+        if "jumper" in stack:
+            column = x + 0.25
+            part.rect("m1", column - 0.13, TRACK0 - 0.16, column + 0.13, last + 0.16)
+            pins.append((stack["jumper"], column, 0, count - 1, True))
+            x += 0.5 + 0.6
+            continue
+        l = stack["l"]
+        gap = max(0.06, 0.4 - 0.085 - l / 2)
+        lower, n = mos("n", stack["wn"], l, stack["n"], gap=gap)
+        upper, p = mos("p", stack["wp"], l, stack["p"], gap=gap)
+        part.place(lower, x, n_top - stack["wn"])
+        part.place(upper, x, p_bottom + stack["wp"], flip=True)
+        for index, (net_n, net_p) in enumerate(zip(stack["n"], stack["p"])):
+            key = f"sd{index // 2}" if index % 2 == 0 else f"g{index // 2}"
+            column = x + n[key][0]
+            low = n_top - 0.3 if index % 2 == 0 else n_top + 0.365
+            high = p_bottom + 0.3 if index % 2 == 0 else p_bottom - 0.365
+            if net_n == "VSS":
+                part.rect("m1", column - 0.115, 0, column + 0.115, n_top - stack["wn"] + 0.3)
+            if net_p == "VDD":
+                part.rect("m1", column - 0.115, p_bottom + stack["wp"] - 0.3, column + 0.115, vdd_y)
+            signal_n = net_n not in ("VSS", "_")
+            signal_p = net_p not in ("VDD", "_")
+            if signal_n and net_n == net_p:
+                part.rect("m1", column - 0.13, low, column + 0.13, high)
+                pins.append((net_n, column, 0, count - 1, False))
+                continue
+            if signal_n:
+                part.rect("m1", column - 0.13, low, column + 0.13, middle - 0.07)
+                pins.append((net_n, column, 0, count // 2 - 1, False))
+            if signal_p:
+                part.rect("m1", column - 0.13, middle + 0.07, column + 0.13, high)
+                pins.append((net_p, column, count // 2, count - 1, False))
+        x += n["size"][0] + 0.6
+    width = x
+
+    # rails with their ties, implants and well
+    for y, kind in ((0.0, "p"), (vdd_y, "n")):
+        part.place(tap(kind, width - 0.4, 0.42), 0.2, y - 0.21)
+        part.rect("m1", 0, y - 0.24, width, y + 0.24)
+    part.rect("nsdm", 0.2, 0.6, width - 0.2, n_top + 0.125)
+    part.rect("psdm", 0.2, p_bottom - 0.125, width - 0.2, vdd_y - 0.5)
+    part.rect("nwell", 0, p_bottom - 0.6, width, vdd_y + 0.5)
+
+    # tracks
+    spans = {}
+    for net, column, low, high, join in pins:
+        if net not in tracks:
+            raise ValueError(f"net {net} has no track")
+        choices = tracks[net] if isinstance(tracks[net], list) else [tracks[net]]
+        reached = [t for t in choices if low <= t <= high]
+        if not reached:
+            raise ValueError(f"no track of {net} reaches its pin at x = {column:.2f}")
+        for track in reached if join else reached[:1]:
+            part.via(column, TRACK0 + track * TRACK_PITCH, "m1", "m2")
+            spans.setdefault((net, track), []).append(column)
+    for net, track, x in links:
+        spans.setdefault((net, track), []).append(x)
+        part.via(x, TRACK0 + track * TRACK_PITCH, "m2", "m3")
+    used = {}
+    for (net, track), xs in spans.items():
+        y = TRACK0 + track * TRACK_PITCH
+        part.wire("m2", [(min(xs), y), (max(xs), y)], 0.32)
+        for other, (a, b) in used.get(track, {}).items():
+            if min(xs) - 0.6 < b and a < max(xs) + 0.6:
+                raise ValueError(f"{net} and {other} overlap on track {track}")
+        used.setdefault(track, {})[net] = (min(xs), max(xs))
+    return part, {"width": width, "height": vdd_y, "spans": spans}
+
+
+# dac switch rows; every sharing node carries the same set, absent switches held off
+def node_row(node, gates, slot):
+    """One sharing node's switches: transfer, ground, share dummy, reference gate, share switch.
+
+    gates: {device: gate net}; slot: "share" (both sides drawn, "X" the far side) or None."""
+    lvt_n = dict(kind="nlvt", w=2.5, l=0.15)
+    lvt_p = dict(kind="plvt", w=3.75, l=0.35)
+
+    def device(name, spec, nets):
+        return (name, spec["kind"], spec["w"], spec["l"], nets)
+
+    def fingers(a, gate, b, count):
+        return ([a, gate, b, gate] * count)[:2 * count] + [a if count % 2 == 0 else b]
+
+    items = [("tie", "ptap", 0.5, 2.5, "VSS"), (None, "space", 0.4),
+             device("transfer", lvt_n, fingers("T", gates["transfer"], "N", 2)), (None, "space", 0.4),
+             device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates["ground"], "N", 2)),
+             (None, "space", 0.4),
+             device("dummy_n", lvt_n, fingers("N", gates["dummy_n"], "N", 2)), (None, "space", 0.4),
+             device("charge_n1", lvt_n, fingers("V", gates["charge_n"], "N", 2)), (None, "space", 0.4),
+             device("charge_n2", lvt_n, fingers("N", gates["charge_n"], "V", 2)), (None, "space", 0.4)]
+    share_n = [device("share_n1", lvt_n, fingers("N", gates.get("share_n"), "X", 2)), (None, "space", 0.4),
+               device("share_n2", lvt_n, fingers("X", gates.get("share_n"), "N", 2)), (None, "space", 1.0)]
+    share_p = [device("share_p1", lvt_p, fingers("N", gates.get("share_p"), "X", 4)), (None, "space", 0.4),
+               device("share_p2", lvt_p, fingers("X", gates.get("share_p"), "N", 4)), (None, "space", 0.4)]
+    well = [("well0", "ntap", 0.5, 3.75, "VDD"), (None, "space", 0.4)]
+    if slot:
+        items += share_n + well + share_p
+    else:
+        items += [(None, "space", 2 * 1.17 + 1.4)] + well + [(None, "space", 2 * 2.85 + 0.8)]
+    items += [device("charge_p1", lvt_p, fingers("V", gates["charge_p"], "N", 4)), (None, "space", 0.4),
+              device("charge_p2", lvt_p, fingers("N", gates["charge_p"], "V", 4)), (None, "space", 0.4),
+              device("dummy_p", lvt_p, fingers("N", gates["dummy_p"], "N", 4)), (None, "space", 0.4),
+              ("well", "ntap", 0.5, 3.75, "VDD")]
+    part, pins = row(items, {"VSS": 0.45, "V": 0.45, "N": 1.25, "T": 2.05, "X": 2.05})
+    return part, pins
+
+
+def channel(top, pins, devices, y0, tracks, risers, ties):
+    """Gate pads of each device joined on met1 and dropped onto met2 tracks below the row.
+
+    devices: {device: gate net}; tracks: {net: index}, track k at y0 - 1.0 - 0.46 k;
+    risers: {net: x} where a track ends on a met3 riser; ties: (tie pin, net) met1 drops."""
+    spans = {}
+    for device, net in devices.items():
+        pads = sorted(value for key, value in pins.items() if key.startswith(device + ".g"))
+        top.wire("m1", [pads[0], pads[-1]], 0.26)
+        x, y = pads[len(pads) // 2]
+        ty = y0 - 1.0 - 0.46 * tracks[net]
+        top.wire("m1", [(x, y), (x, ty)], 0.26)
+        top.via(x, ty, "m1", "m2")
+        spans.setdefault(net, []).append(x)
+    for key, net in ties:
+        x, y = pins[key]
+        ty = y0 - 1.0 - 0.46 * tracks[net]
+        top.wire("m1", [(x, y), (x, ty)], 0.26)
+        top.via(x, ty, "m1", "m2")
+        spans.setdefault(net, []).append(x)
+    for net, xs in spans.items():
+        ty = y0 - 1.0 - 0.46 * tracks[net]
+        if net in risers:
+            xs.append(risers[net])
+            top.via(risers[net], ty, "m2", "m3")
+        top.wire("m2", [(min(xs), ty), (max(xs), ty)], 0.32)
+    return {net: y0 - 1.0 - 0.46 * index for net, index in tracks.items()}
+
+
+NODE_GATES = {
+    "A": dict(transfer="VSS", ground="c1_ground", dummy_n="share_on_b", charge_n="c1_charge",
+              charge_p="c1_charge_b", dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
+    "B": dict(transfer="TRANSFER", ground="RESET", dummy_n="share_on_b", charge_n="VSS", charge_p="VDD",
+              dummy_p="share_on"),
+    "C": dict(transfer="VSS", ground="cd_ground", dummy_n="VSS", charge_n="cd_charge", charge_p="cd_charge_b",
+              dummy_p="VDD", share_n="VSS", share_p="VDD"),
+}
+NODE_TRACKS = {
+    "A": {"VSS": 0, "VDD": 1, "c1_ground": 2, "c1_charge": 3, "c1_charge_b": 4, "share_on": 5, "share_on_b": 6},
+    "B": {"VSS": 0, "VDD": 1, "TRANSFER": 2, "RESET": 3, "share_on": 4, "share_on_b": 5},
+    "C": {"VSS": 0, "VDD": 1, "cd_ground": 2, "cd_charge": 3, "cd_charge_b": 4},
+    "top": {"VSS": 0, "VDD": 1},
+    "bottom": {"VSS": 0, "VDD": 1, "c2_bottom_ground": 2, "TRANSFER": 3},
+}
+RISERS = ["share_on", "share_on_b", "c1_ground", "c1_charge", "c1_charge_b", "TRANSFER", "RESET",
+          "cd_ground", "cd_charge", "cd_charge_b", "c2_bottom_ground", "VSS", "VDD"]
+SWITCH_X, ROW_Y, ROW_PITCH = 107.0, {"A": 38.0, "B": 29.0, "C": 20.0, "top": 44.5, "bottom": 13.9}, 9.0
+
+
+def dac_switches(top, lanes, bottoms, riser_bottom):
+    """Switch rows of the three sharing nodes, the share switch and the bottom-plate switches.
+
+    lanes: {node: (x, y)} where each sharing lane leaves the array; bottoms likewise for the
+    bottom plates. Returns the pins that the rest of the core connects to."""
+    pins = {}
+    riser_x = {}
+    for node in "ABC":
+        gates = NODE_GATES[node]
+        part, local = node_row(node, gates, slot=node != "B")
+        y0 = ROW_Y[node]
+        top.place(part, SWITCH_X, y0)
+        p = moved(local, SWITCH_X, y0)
+        pins[node] = p
+        right = SWITCH_X + local["width"][0]
+        if not riser_x:
+            riser_x = {net: right + 1.2 + 0.8 * k for k, net in enumerate(RISERS)}
+        devices = {name: gates[name.rstrip("12")] for name in
+                   ("transfer", "ground", "dummy_n", "charge_n1", "charge_n2", "charge_p1", "charge_p2",
+                    "dummy_p", "share_n1", "share_n2", "share_p1", "share_p2") if f"{name}.g0" in p}
+        channel(top, p, devices, y0, NODE_TRACKS[node], riser_x,
+                [("tie.sd0", "VSS"), ("well0.sd0", "VDD"), ("well.sd0", "VDD")])
+
+    # far sides of the share switch and its off twin, transfer sides held at VSS
+    share_x = pins["A"]["share_n1.sd1"][0]
+    top.via(share_x, pins["A"]["bus.X"][1], "m2", "m3")
+    top.via(share_x, pins["B"]["bus.N"][1], "m2", "m3")
+    top.wire("m3", [(share_x, pins["A"]["bus.X"][1]), (share_x, pins["B"]["bus.N"][1])], 0.3)
+    vss_c = ROW_Y["C"] - 1.0
+    top.via(share_x, pins["C"]["bus.X"][1], "m2", "m3")
+    top.via(share_x, vss_c, "m2", "m3")
+    top.wire("m3", [(share_x, pins["C"]["bus.X"][1]), (share_x, vss_c)], 0.3)
+    for node in "AC":
+        x, y = pins[node]["bus.T"]
+        top.wire("m2", [(pins[node]["tie.sd0"][0], y), (x, y)], 0.32)
+        top.via(pins[node]["tie.sd0"][0], y, "m1", "m2")
+
+    # reference on one riser through the three rows
+    vref_x = (pins["A"]["charge_p1.sd4"][0] + pins["A"]["charge_p2.sd0"][0]) / 2
+    for node in "ABC":
+        top.via(vref_x, pins[node]["bus.V"][1], "m2", "m3")
+    top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, riser_bottom)], 0.3)
+    pins["VREF"] = (vref_x, riser_bottom)
+
+    # sharing lanes into the rows, and the tuning stubs that even out their lengths
+    for node, jog in zip("ABC", (106.8, None, 106.8)):
+        x, y = lanes[node]
+        bus_x, bus_y = pins[node]["bus.N"]
+        path = [(x, y), (jog, y), (jog, bus_y), (bus_x, bus_y)] if jog else [(x, y), (bus_x, bus_y)]
+        top.wire("m3", path, 0.5)
+        top.via(bus_x, bus_y, "m2", "m3")
+    for node, (x, y0, y1) in STUBS.items():
+        top.wire("m3", [(x, y0), (x, y1)], 0.5)
+
+    # bottom-plate switches
+    bottom_rows = {
+        "top": [("tie", "ptap", 0.5, 2.0, "VSS"), (None, "space", 0.4),
+                ("c1_on", "n", 2.0, 0.15, ["VSS", "VDD", "c1b", "VDD", "VSS", "VDD", "c1b", "VDD", "VSS"]),
+                (None, "space", 0.4), ("c1_off", "nlvt", 2.0, 0.15, ["c1b", "VSS", "VSS", "VSS", "c1b"])],
+        "bottom": [("tie", "ptap", 0.5, 2.0, "VSS"), (None, "space", 0.4),
+                   ("cd_on", "n", 2.0, 0.15, ["VSS", "VDD", "cdb", "VDD", "VSS", "VDD", "cdb", "VDD", "VSS"]),
+                   (None, "space", 0.4), ("cd_off", "nlvt", 2.0, 0.15, ["cdb", "VSS", "VSS", "VSS", "cdb"]),
+                   (None, "space", 0.4),
+                   ("c2_on", "n", 2.0, 0.15, ["VSS", "g", "c2b", "g", "VSS", "g", "c2b", "g", "VSS"]),
+                   (None, "space", 0.4), ("c2_sum", "nlvt", 2.0, 0.15, ["c2b", "t", "SUM", "t", "c2b"])],
+    }
+    gate_of = {"c1_on": "VDD", "c1_off": "VSS", "cd_on": "VDD", "cd_off": "VSS", "c2_on": "c2_bottom_ground",
+               "c2_sum": "TRANSFER"}
+    for name, items in bottom_rows.items():
+        part, local = row(items, {"VSS": 0.35, "c1b": 1.0, "cdb": 1.0, "SUM": 1.0, "c2b": 1.65})
+        y0 = ROW_Y[name]
+        top.place(part, SWITCH_X, y0)
+        p = moved(local, SWITCH_X, y0)
+        pins[name] = p
+        devices = {item[0]: gate_of[item[0]] for item in items if item[0] in gate_of}
+        channel(top, p, devices, y0, NODE_TRACKS[name], riser_x, [("tie.sd0", "VSS")])
+
+    x, y = bottoms["A"]
+    bus_x, bus_y = pins["top"]["bus.c1b"]
+    top.wire("m3", [(x, y), (bus_x, y), (bus_x, bus_y)], 0.5)
+    top.via(bus_x, bus_y, "m2", "m3")
+    x, y = bottoms["C"]
+    bus_x, bus_y = pins["bottom"]["bus.cdb"]
+    top.wire("m3", [(x, y), (bus_x, y), (bus_x, bus_y)], 0.5)
+    top.via(bus_x, bus_y, "m2", "m3")
+    x, y = bottoms["B"]
+    bus_x, bus_y = pins["bottom"]["bus.c2b"]
+    top.wire("m2", [(x, y), (106.5, y), (106.5, bus_y), (bus_x, bus_y)], 0.32)
+
+    # risers down to the logic
+    tops = {}
+    for name in ("A", "B", "C", "top", "bottom"):
+        for net, index in NODE_TRACKS[name].items():
+            tops[net] = max(tops.get(net, -1e9), ROW_Y[name] - 1.0 - 0.46 * index)
+    for net, x in riser_x.items():
+        top.wire("m3", [(x, tops[net]), (x, riser_bottom)], 0.3)
+        pins["riser." + net] = (x, riser_bottom)
+    return pins
+
+
+# extra lane length per node, set from the extracted capacitances: (x, y0, y1) of a met3 stub
+STUBS = {}
