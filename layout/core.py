@@ -671,10 +671,11 @@ def logic_row(cells, tracks, count, links=()):
 
 
 # dac switch rows; every sharing node carries the same set, absent switches held off
-def node_row(node, gates, slot):
-    """One sharing node's switches: transfer, ground, share dummy, reference gate, share switch.
+def node_row(gates, half_only=False):
+    """One sharing node's switches: transfer, ground, share dummy, reference gate and half of
+    a share switch, whose far side "X" is the partner node (or VSS for the off twin).
 
-    gates: {device: gate net}; slot: "share" (both sides drawn, "X" the far side) or None."""
+    With `half_only` the row holds just the half switch, for the off twin's second half."""
     lvt_n = dict(kind="nlvt", w=2.5, l=0.15)
     lvt_p = dict(kind="plvt", w=3.75, l=0.35)
 
@@ -684,28 +685,25 @@ def node_row(node, gates, slot):
     def fingers(a, gate, b, count):
         return ([a, gate, b, gate] * count)[:2 * count] + [a if count % 2 == 0 else b]
 
-    items = [("tie", "ptap", 0.5, 2.5, "VSS"), (None, "space", 0.4),
-             device("transfer", lvt_n, fingers("T", gates["transfer"], "N", 2)), (None, "space", 0.4),
-             device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates["ground"], "N", 2)),
-             (None, "space", 0.4),
-             device("dummy_n", lvt_n, fingers("N", gates["dummy_n"], "N", 2)), (None, "space", 0.4),
-             device("charge_n1", lvt_n, fingers("V", gates["charge_n"], "N", 2)), (None, "space", 0.4),
-             device("charge_n2", lvt_n, fingers("N", gates["charge_n"], "V", 2)), (None, "space", 0.4)]
-    share_n = [device("share_n1", lvt_n, fingers("N", gates.get("share_n"), "X", 2)), (None, "space", 0.4),
-               device("share_n2", lvt_n, fingers("X", gates.get("share_n"), "N", 2)), (None, "space", 1.0)]
-    share_p = [device("share_p1", lvt_p, fingers("N", gates.get("share_p"), "X", 4)), (None, "space", 0.4),
-               device("share_p2", lvt_p, fingers("X", gates.get("share_p"), "N", 4)), (None, "space", 0.4)]
-    well = [("well0", "ntap", 0.5, 3.75, "VDD"), (None, "space", 0.4)]
-    if slot:
-        items += share_n + well + share_p
+    space = (None, "space", 0.4)
+    items = [("tie", "ptap", 0.5, 2.5, "VSS"), space]
+    if not half_only:
+        items += [device("transfer", lvt_n, fingers("T", gates["transfer"], "N", 2)), space,
+                  device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates["ground"], "N", 2)), space,
+                  device("dummy_n", lvt_n, fingers("N", gates["dummy_n"], "N", 2)), space,
+                  device("charge_n1", lvt_n, fingers("V", gates["charge_n"], "N", 2)), space,
+                  device("charge_n2", lvt_n, fingers("N", gates["charge_n"], "V", 2)), space]
     else:
-        items += [(None, "space", 2 * 1.17 + 1.4)] + well + [(None, "space", 2 * 2.85 + 0.8)]
-    items += [device("charge_p1", lvt_p, fingers("V", gates["charge_p"], "N", 4)), (None, "space", 0.4),
-              device("charge_p2", lvt_p, fingers("N", gates["charge_p"], "V", 4)), (None, "space", 0.4),
-              device("dummy_p", lvt_p, fingers("N", gates["dummy_p"], "N", 4)), (None, "space", 0.4),
-              ("well", "ntap", 0.5, 3.75, "VDD")]
-    part, pins = row(items, {"VSS": 0.45, "V": 0.45, "N": 1.25, "T": 2.05, "X": 2.05})
-    return part, pins
+        items += [(None, "space", 5 * (1.17 + 0.4))]
+    items += [device("share_n", lvt_n, fingers("N", gates["share_n"], "X", 2)), (None, "space", 1.0),
+              ("well0", "ntap", 0.5, 3.75, "VDD"), space,
+              device("share_p", lvt_p, fingers("N", gates["share_p"], "X", 4)), space]
+    if not half_only:
+        items += [device("charge_p1", lvt_p, fingers("V", gates["charge_p"], "N", 4)), space,
+                  device("charge_p2", lvt_p, fingers("N", gates["charge_p"], "V", 4)), space,
+                  device("dummy_p", lvt_p, fingers("N", gates["dummy_p"], "N", 4)), space,
+                  ("well", "ntap", 0.5, 3.75, "VDD")]
+    return row(items, {"VSS": 0.45, "V": 0.45, "N": 1.25, "T": 2.05, "X": 2.05})
 
 
 def channel(top, pins, devices, y0, tracks, risers, ties):
@@ -741,20 +739,23 @@ NODE_GATES = {
     "A": dict(transfer="VSS", ground="c1_ground", dummy_n="share_on_b", charge_n="c1_charge",
               charge_p="c1_charge_b", dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
     "B": dict(transfer="TRANSFER", ground="RESET", dummy_n="share_on_b", charge_n="VSS", charge_p="VDD",
-              dummy_p="share_on"),
+              dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
     "C": dict(transfer="VSS", ground="cd_ground", dummy_n="VSS", charge_n="cd_charge", charge_p="cd_charge_b",
               dummy_p="VDD", share_n="VSS", share_p="VDD"),
+    "D": dict(share_n="VSS", share_p="VDD"),
 }
 NODE_TRACKS = {
     "A": {"VSS": 0, "VDD": 1, "c1_ground": 2, "c1_charge": 3, "c1_charge_b": 4, "share_on": 5, "share_on_b": 6},
     "B": {"VSS": 0, "VDD": 1, "TRANSFER": 2, "RESET": 3, "share_on": 4, "share_on_b": 5},
     "C": {"VSS": 0, "VDD": 1, "cd_ground": 2, "cd_charge": 3, "cd_charge_b": 4},
+    "D": {"VSS": 0, "VDD": 1},
     "top": {"VSS": 0, "VDD": 1},
     "bottom": {"VSS": 0, "VDD": 1, "c2_bottom_ground": 2, "TRANSFER": 3},
 }
 RISERS = ["share_on", "share_on_b", "c1_ground", "c1_charge", "c1_charge_b", "TRANSFER", "RESET",
           "cd_ground", "cd_charge", "cd_charge_b", "c2_bottom_ground", "VSS", "VDD"]
-SWITCH_X, ROW_Y, ROW_PITCH = 107.0, {"A": 38.0, "B": 29.0, "C": 20.0, "top": 44.5, "bottom": 13.9}, 9.0
+SWITCH_X = 107.0
+ROW_Y = {"top": 44.5, "A": 38.0, "B": 29.0, "C": 20.0, "D": 11.0, "bottom": 5.5}
 
 
 def dac_switches(top, lanes, bottoms, riser_bottom):
@@ -764,31 +765,35 @@ def dac_switches(top, lanes, bottoms, riser_bottom):
     bottom plates. Returns the pins that the rest of the core connects to."""
     pins = {}
     riser_x = {}
-    for node in "ABC":
+    for node in "ABCD":
         gates = NODE_GATES[node]
-        part, local = node_row(node, gates, slot=node != "B")
+        part, local = node_row(gates, half_only=node == "D")
         y0 = ROW_Y[node]
         top.place(part, SWITCH_X, y0)
         p = moved(local, SWITCH_X, y0)
         pins[node] = p
-        right = SWITCH_X + local["width"][0]
         if not riser_x:
+            right = SWITCH_X + local["width"][0]
             riser_x = {net: right + 1.2 + 0.8 * k for k, net in enumerate(RISERS)}
         devices = {name: gates[name.rstrip("12")] for name in
                    ("transfer", "ground", "dummy_n", "charge_n1", "charge_n2", "charge_p1", "charge_p2",
-                    "dummy_p", "share_n1", "share_n2", "share_p1", "share_p2") if f"{name}.g0" in p}
-        channel(top, p, devices, y0, NODE_TRACKS[node], riser_x,
-                [("tie.sd0", "VSS"), ("well0.sd0", "VDD"), ("well.sd0", "VDD")])
+                    "dummy_p", "share_n", "share_p") if f"{name}.g0" in p}
+        ties = [("tie.sd0", "VSS"), ("well0.sd0", "VDD")] + ([("well.sd0", "VDD")] if node != "D" else [])
+        channel(top, p, devices, y0, NODE_TRACKS[node], riser_x, ties)
 
-    # far sides of the share switch and its off twin, transfer sides held at VSS
-    share_x = pins["A"]["share_n1.sd1"][0]
-    top.via(share_x, pins["A"]["bus.X"][1], "m2", "m3")
-    top.via(share_x, pins["B"]["bus.N"][1], "m2", "m3")
-    top.wire("m3", [(share_x, pins["A"]["bus.X"][1]), (share_x, pins["B"]["bus.N"][1])], 0.3)
-    vss_c = ROW_Y["C"] - 1.0
-    top.via(share_x, pins["C"]["bus.X"][1], "m2", "m3")
-    top.via(share_x, vss_c, "m2", "m3")
-    top.wire("m3", [(share_x, pins["C"]["bus.X"][1]), (share_x, vss_c)], 0.3)
+    # each node reaches the far half of its share switch through one jumper
+    def jumper(x, upper, lower):
+        top.via(x, upper, "m2", "m3")
+        top.via(x, lower, "m2", "m3")
+        top.wire("m3", [(x, upper), (x, lower)], 0.3)
+
+    jumper(pins["A"]["share_n.sd1"][0], pins["A"]["bus.X"][1], pins["B"]["bus.N"][1])
+    jumper(pins["A"]["share_p.sd1"][0], pins["A"]["bus.N"][1], pins["B"]["bus.X"][1])
+    jumper(pins["C"]["share_p.sd1"][0], pins["C"]["bus.N"][1], pins["D"]["bus.X"][1])
+    for node, far in (("C", "bus.X"), ("D", "bus.N")):
+        x, y = pins[node][far]
+        top.wire("m2", [(pins[node]["tie.sd0"][0], y), (x, y)], 0.32)
+        top.via(pins[node]["tie.sd0"][0], y, "m1", "m2")
     for node in "AC":
         x, y = pins[node]["bus.T"]
         top.wire("m2", [(pins[node]["tie.sd0"][0], y), (x, y)], 0.32)
