@@ -2,7 +2,6 @@
 .subckt dac_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cwire y vss 1f
 .ends dac_inv
 
 .subckt dac_nand2 a b y vdd vss wn=0.84 wp=0.84
@@ -10,7 +9,6 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cwire y vss 1f
 .ends dac_nand2
 
 .subckt dac_nand3 a b c y vdd vss wn=1.26 wp=0.84
@@ -20,7 +18,6 @@ xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cwire y vss 1f
 .ends dac_nand3
 
 .subckt dac_nor2 a b y vdd vss wn=0.42 wp=1.68
@@ -28,7 +25,6 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cwire y vss 1f
 .ends dac_nor2
 
 * static latch, transparent while en is high
@@ -78,8 +74,6 @@ xgap1a phi1 gap1 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
 xgap1b gap1 phi1late VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
 xgap2a phi2 gap2 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
 xgap2b gap2 phi2late VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
-cwire_phi1 phi1 VSS 5f
-cwire_phi2 phi2 VSS 5f
 
 * discharge window
 * long-channel stages give 2.0 ns of phi1d at typical, 1.6 ns (11 tau) at ff_085C_1v98
@@ -138,10 +132,6 @@ xcdu1 cdtop cdbottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdu2 cdtop cdbottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdu3 cdtop cdbottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcdu4 cdtop cdbottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* bottom-plate parasitic estimates, 2% of 1 pf
-cc1bottom c1bottom VSS 20f
-cc2bottom c2bottom VSS 20f
-ccdbottom cdbottom VSS 20f
 
 * c1 node
 * 6 um nfet discharges 1.16 pf with 0.15 ns at ss_m40C_1v62
@@ -165,11 +155,6 @@ xcdshareoff cdtop VSS VSS VDD VDD VSS dac_tg
 xcddummy cdtop VSS VDD VDD VSS dac_tg_dummy
 xcdtransferoff cdtop VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* equal wiring on the three sharing nodes
-cwire_c1 c1top VSS 5f
-cwire_c2 vdac VSS 5f
-cwire_cd cdtop VSS 5f
-
 * bottom plates
 * 8 um nfet adds 0.07 ns to the share time constant
 xc2bottomsw c2bottom c2_bottom_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -180,8 +165,5 @@ xc1bottomsw c1bottom VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xc1bottomoff c1bottom VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdbottomsw cdbottom VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcdbottomoff cdbottom VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire_c1bottom c1bottom VSS 3f
-cwire_c2bottom c2bottom VSS 3f
-cwire_cdbottom cdbottom VSS 3f
 
 .ends dac

@@ -11,7 +11,6 @@ xtrackdrive track_n TRACK TRACKB VDD VSS dac_drive wn=1 wp=2
 * it isolates the integrator ota from ch above 8 mhz, which keeps its tracking loop stable, and turns
 * the update step at vout into a 20 ns exponential that the v-to-i loop follows without slewing
 xriso VINT held sky130_fd_pr__res_generic_po w=0.5 l=52
-criso held VSS 2.6f
 
 * vint sits at 0.3 to 0.45 v, where the nfet carries the switch; the pfet (0.35 um, the lvt minimum) evens out the injection
 * 2 um lvt, about 0.5 kohm, small against the series resistor
@@ -40,5 +39,4 @@ xch14 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xch15 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xch16 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-cwire_vout VOUT VSS 5f
 .ends hold

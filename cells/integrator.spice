@@ -20,7 +20,6 @@ xnload1 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 
 xnload2 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnload3 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnload4 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_first first VSS 3f
 
 * second stage, 45 ua
 * nine units at the load's current density for no systematic offset
@@ -46,10 +45,8 @@ xpout9 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * miller compensation
 * 0.37 pf with 0.15 ms of input gm crosses near 70 mhz at typical
 xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
-* bottom-plate parasitic estimate, 2% of cc
-ccbot VINT VSS 7.5f
 * 5.8 kohm puts the zero in the left half plane, ahead of the output pole
-* ten segments carry the poly area capacitance, 0.3 ff each
+* ten segments, drawn as a folded chain
 xrz1 first rz1 sky130_fd_pr__res_generic_po w=0.5 l=6
 xrz2 rz1 rz2 sky130_fd_pr__res_generic_po w=0.5 l=6
 xrz3 rz2 rz3 sky130_fd_pr__res_generic_po w=0.5 l=6
@@ -60,15 +57,6 @@ xrz7 rz6 rz7 sky130_fd_pr__res_generic_po w=0.5 l=6
 xrz8 rz7 rz8 sky130_fd_pr__res_generic_po w=0.5 l=6
 xrz9 rz8 rz9 sky130_fd_pr__res_generic_po w=0.5 l=6
 xrz10 rz9 zero sky130_fd_pr__res_generic_po w=0.5 l=6
-crz1 rz1 VSS 0.3f
-crz2 rz2 VSS 0.3f
-crz3 rz3 VSS 0.3f
-crz4 rz4 VSS 0.3f
-crz5 rz5 VSS 0.3f
-crz6 rz6 VSS 0.3f
-crz7 rz7 VSS 0.3f
-crz8 rz8 VSS 0.3f
-crz9 rz9 VSS 0.3f
 
 * cf, eight 250 ff units, top plates on sum
 xcf1 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -79,7 +67,6 @@ xcf5 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf6 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf7 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf8 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-ccfbot VINTFB VSS 40f
 
 * cl, twenty-eight 250 ff units, top plates toward sum
 * the bottom plates stay on vintfb, so only the sum side is switched and vint sees no cl switch injection
@@ -111,17 +98,11 @@ xcl25 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcl26 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcl27 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcl28 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-cclbot VINTFB VSS 140f
 
 * cl switches
 * 4 um lvt settles cl against cf in 0.7 ns and injects little into sum
 xclsum cltop TRANSFER SUM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset shorts the plates through vintfb, 4 um clears cl within the 9 ns phase
 xclshort cltop RESET VINTFB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-cwire_sum SUM VSS 3f
-cwire_cltop cltop VSS 3f
-cwire_vintfb VINTFB VSS 5f
-cwire_vint VINT VSS 3f
 
 .ends integrator

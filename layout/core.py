@@ -434,17 +434,21 @@ def units(pattern, unit_nets, close):
     return nets + [close]
 
 
-def resistor(d, x, y, length, width=0.5):
-    """res_generic_po along y from (x, y), width centred on x; returns both head contacts (li)."""
-    d.rect("poly", x - width / 2, y - 0.5, x + width / 2, y + length + 0.5)
-    d.rect("polyres", x - width / 2, y, x + width / 2, y + length)
-    heads = []
-    for yc in (y - 0.3, y + length + 0.3):
-        d.box("licon", x, yc, 0.17)
-        d.box("li", x, yc, 0.33, 0.17)
-        d.box("npc", x, yc, max(width, 0.27) + 0.2, 0.57)
-        heads.append((x, yc))
-    return heads
+def resistor(d, x, y, length, width=0.5, horizontal=False):
+    """res_generic_po along y (or x) from (x, y), width centred on the axis; returns both heads (li)."""
+    if horizontal:
+        d.rect("poly", x - 0.5, y - width / 2, x + length + 0.5, y + width / 2)
+        d.rect("polyres", x, y - width / 2, x + length, y + width / 2)
+        ends = [(x - 0.3, y), (x + length + 0.3, y)]
+    else:
+        d.rect("poly", x - width / 2, y - 0.5, x + width / 2, y + length + 0.5)
+        d.rect("polyres", x - width / 2, y, x + width / 2, y + length)
+        ends = [(x, y - 0.3), (x, y + length + 0.3)]
+    for xc, yc in ends:
+        d.box("licon", xc, yc, 0.17)
+        d.box("li", xc, yc, 0.33, 0.33)
+        d.box("npc", xc, yc, 0.57, 0.57) if horizontal else d.box("npc", xc, yc, max(width, 0.27) + 0.2, 0.57)
+    return ends
 
 
 def ota():
@@ -541,7 +545,7 @@ def ota():
     part.rect("m3", cc_x + 6.25, cc_y - 2.25, cc_x + 7.25, cc_y)
 
     pins = {"VDD": p["bus.VDD"], "VSS": n["bus.VSS"], "IB": p["mirror.g0"], "VCM": p["pair.g2"],
-            "SUM": (p["pair.g0"][0], sum_y), "VINT": (x_vint, cc_y - 2.0)}
+            "SUM": (p["pair.g0"][0], sum_y), "SUM.right": (p["pair.g14"][0], sum_y), "VINT": (x_vint, cc_y - 2.0)}
     return part, pins
 
 
@@ -643,6 +647,9 @@ def logic_row(cells, tracks, count, links=()):
     part.rect("nsdm", 0.2, 0.6, width - 0.2, n_top + 0.125)
     part.rect("psdm", 0.2, p_bottom - 0.125, width - 0.2, vdd_y - 0.5)
     part.rect("nwell", 0, p_bottom - 0.6, width, vdd_y + 0.5)
+
+    if tracks is None:
+        return part, {"width": width, "height": vdd_y, "pins": pins}
 
     # tracks
     spans = {}
@@ -758,13 +765,12 @@ SWITCH_X = 107.0
 ROW_Y = {"top": 44.5, "A": 38.0, "B": 29.0, "C": 20.0, "D": 11.0, "bottom": 5.5}
 
 
-def dac_switches(top, lanes, bottoms, riser_bottom):
+def dac_switches(top, lanes, bottoms, riser_x, riser_bottom):
     """Switch rows of the three sharing nodes, the share switch and the bottom-plate switches.
 
     lanes: {node: (x, y)} where each sharing lane leaves the array; bottoms likewise for the
     bottom plates. Returns the pins that the rest of the core connects to."""
     pins = {}
-    riser_x = {}
     for node in "ABCD":
         gates = NODE_GATES[node]
         part, local = node_row(gates, half_only=node == "D")
@@ -772,9 +778,6 @@ def dac_switches(top, lanes, bottoms, riser_bottom):
         top.place(part, SWITCH_X, y0)
         p = moved(local, SWITCH_X, y0)
         pins[node] = p
-        if not riser_x:
-            right = SWITCH_X + local["width"][0]
-            riser_x = {net: right + 1.2 + 0.8 * k for k, net in enumerate(RISERS)}
         devices = {name: gates[name.rstrip("12")] for name in
                    ("transfer", "ground", "dummy_n", "charge_n1", "charge_n2", "charge_p1", "charge_p2",
                     "dummy_p", "share_n", "share_p") if f"{name}.g0" in p}
@@ -803,8 +806,8 @@ def dac_switches(top, lanes, bottoms, riser_bottom):
     vref_x = (pins["A"]["charge_p1.sd4"][0] + pins["A"]["charge_p2.sd0"][0]) / 2
     for node in "ABC":
         top.via(vref_x, pins[node]["bus.V"][1], "m2", "m3")
-    top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, riser_bottom)], 0.3)
-    pins["VREF"] = (vref_x, riser_bottom)
+    top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, riser_bottom["VREF"])], 0.3)
+    pins["VREF"] = (vref_x, riser_bottom["VREF"])
 
     # sharing lanes into the rows, and the tuning stubs that even out their lengths
     for node, jog in zip("ABC", (106.8, None, 106.8)):
@@ -857,10 +860,277 @@ def dac_switches(top, lanes, bottoms, riser_bottom):
         for net, index in NODE_TRACKS[name].items():
             tops[net] = max(tops.get(net, -1e9), ROW_Y[name] - 1.0 - 0.46 * index)
     for net, x in riser_x.items():
-        top.wire("m3", [(x, tops[net]), (x, riser_bottom)], 0.3)
-        pins["riser." + net] = (x, riser_bottom)
+        top.wire("m3", [(x, tops[net]), (x, riser_bottom[net])], 0.3)
+        pins["riser." + net] = (x, riser_bottom[net])
     return pins
 
 
 # extra lane length per node, set from the extracted capacitances: (x, y0, y1) of a met3 stub
 STUBS = {}
+
+
+# phase logic of cells/dac.spice and the hold's track logic, one list per row
+LOGIC_ROWS = [
+    inv("CLK", "clock_b") + inv("clock_b", "clock") + nor2("clock_b", "phi2late", "phi1raw")
+    + inv("phi1raw", "phi1b", 0.84, 1.68) + inv("phi1b", "phi1", 1.68, 3.36)
+    + inv("phi1", "gap1", 0.42, 0.42, 0.8) + inv("gap1", "phi1late", 0.42, 0.42, 0.8)
+    + nor2("clock", "phi1late", "phi2raw") + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi2b", "phi2", 1.68, 3.36)
+    + inv("phi2", "gap2", 0.42, 0.42, 0.8) + inv("gap2", "phi2late", 0.42, 0.42, 0.8)
+    + inv("phi1", "discharge1", 0.42, 0.42, 1.0) + inv("discharge1", "discharge2", 0.42, 0.42, 1.0)
+    + inv("discharge2", "discharge3", 0.42, 0.42, 1.7) + inv("discharge3", "discharged")
+    + inv("discharged", "charge1", 0.42, 0.42, 1.0) + inv("charge1", "charge"),
+    latch("BIT", "phi2", "phi2b", "bit_q", "bit_qb", "bit_s") + jumper("phi2") + jumper("phi2b")
+    + latch("share_q", "phi2", "phi2b", "share_late", "share_late_b", "late_s")
+    + nand2("share_q", "share_late", "track_n") + drive("track_n", "TRACK", "TRACKB", 1.0, 2.0)
+    + latch("SHARE", "phi1", "phi1b", "share_q", "share_qb", "share_s") + jumper("phi1") + jumper("phi1b")
+    + latch("XFER", "phi1", "phi1b", "xfer_q", "xfer_qb", "xfer_s")
+    + latch("RST", "phi1", "phi1b", "rst_q", "rst_qb", "rst_s"),
+    nand2("bit_q", "discharged", "c1_release") + nand2("phi1", "c1_release", "c1_ground_n")
+    + inv("c1_ground_n", "c1_ground", 1.0, 2.0) + nand3("phi1", "bit_q", "charge", "c1_charge_n")
+    + drive("c1_charge_n", "c1_charge", "c1_charge_b", 2.0, 4.0)
+    + nand2("bit_qb", "discharged", "cd_release") + nand2("phi1", "cd_release", "cd_ground_n")
+    + inv("cd_ground_n", "cd_ground", 1.0, 2.0) + nand3("phi1", "bit_qb", "charge", "cd_charge_n")
+    + drive("cd_charge_n", "cd_charge", "cd_charge_b", 2.0, 4.0)
+    + nand2("phi2", "share_q", "share_n") + drive("share_n", "share_on", "share_on_b", 2.0, 4.0)
+    + nand2("phi2", "xfer_q", "transfer_n") + inv("transfer_n", "TRANSFER", 1.0, 2.0)
+    + nand2("phi2", "rst_q", "reset_n") + inv("reset_n", "RESET", 1.0, 2.0)
+    + nand2("phi1b", "xfer_q", "c2_bottom_ground", 1.68, 1.68),
+]
+
+
+LOGIC_X, LOGIC_Y, LOGIC_COUNT = 85.0, [-58.0, -42.0, -26.0], 14
+LOGIC_TRACKS = [
+    {"CLK": 0, "clock_b": 1, "clock": 3, "phi1raw": 0, "phi2raw": 0, "phi1b": 1, "phi1": 6, "phi2b": 2,
+     "phi2": 0, "gap1": 0, "phi1late": 8, "gap2": 2, "phi2late": 5, "discharge1": 2, "discharge2": 3,
+     "discharge3": 2, "discharged": 4, "charge1": 0, "charge": 7},
+    {"phi2": [0, 7], "phi2b": [1, 8], "phi1": [2, 7], "phi1b": [1, 8], "BIT": 2, "bit_s": 3, "bit_q": 4,
+     "bit_qb": 5, "share_q": 3, "late_s": 4, "share_late": 8, "share_late_b": 6, "track_n": 7, "TRACK": 4,
+     "TRACKB": 5, "SHARE": 1, "share_s": 6, "share_qb": 1, "XFER": 0, "xfer_s": 0, "xfer_q": 6,
+     "xfer_qb": 3, "RST": 0, "rst_s": 0, "rst_q": 3, "rst_qb": 2},
+    {"bit_q": 0, "charge": 0, "cd_charge": 0, "discharged": 1, "cd_ground": 1, "phi1": 2, "cd_charge_b": 2,
+     "c1_ground": 3, "c1_charge": 4, "c1_charge_b": 5, "bit_qb": 6, "phi2": 6, "rst_q": 6, "RESET": 6,
+     "c1_release": 7, "c1_charge_n": 7, "cd_release": 7, "cd_charge_n": 7, "share_n": 7, "transfer_n": 7,
+     "reset_n": 7, "c2_bottom_ground": 7, "c1_ground_n": 8, "cd_ground_n": 8, "share_q": 8, "share_on_b": 8,
+     "share_on": 9, "xfer_q": 10, "TRANSFER": 11, "phi1b": 12},
+]
+# met3 lines between the rows, each at its own x
+LOGIC_LINKS = {"phi2b": 86.145, "bit_q": 87.045, "discharged": 88.745, "phi1": 90.435, "charge": 94.415,
+               "bit_qb": 100.285, "phi2": 114.425, "share_q": 116.125, "xfer_q": 121.895, "rst_q": 126.075,
+               "phi1b": 129.455}
+TRACK_EXITS = {"TRACK": 131.0, "TRACKB": 131.9}
+
+# long lines below the arrays
+VSS_TRUNK, VDD_TRUNK = (-6.5, -5.5), (-8.5, -7.5)
+LONG = {"TRANSFER": -10.5, "RESET": -11.3, "TRACK": -12.1, "TRACKB": -12.9}
+DAC_X, PLATES_X, HOLD_X, ARRAY_Y = 104.0, 150.0, 275.0, 4.0
+OTA_X, OTA_Y = 155.0, -20.0
+
+
+def track_y(row, net, index=0):
+    tracks = LOGIC_TRACKS[row][net]
+    track = tracks[index] if isinstance(tracks, list) else tracks
+    return LOGIC_Y[row] + TRACK0 + track * TRACK_PITCH, track
+
+
+def build():
+    top = Drawing("core")
+
+    # capacitor arrays
+    part, local = dac_array()
+    top.place(part, DAC_X, 0, mirror=True)
+    dac = moved(local, DAC_X, 0, mirror=True)
+    cl = "cltop"
+    part, local = plate_array(9, 4, [cl, cl, "SUM", cl, cl, cl, "SUM", cl, cl], [("m3", "SUM"), ("m4", cl)])
+    top.place(part, PLATES_X, ARRAY_Y)
+    plates = moved(local, PLATES_X, ARRAY_Y)
+    part, local = plate_array(4, 4, ["VOUT"] * 4, [("m4", "VOUT")])
+    top.place(part, HOLD_X, ARRAY_Y)
+    hold = moved(local, HOLD_X, ARRAY_Y)
+
+    # switch rows, their risers ending on the logic tracks or the trunks
+    width = node_row(NODE_GATES["A"])[1]["width"][0]
+    riser_x = {net: SWITCH_X + width + 1.2 + 0.8 * k for k, net in enumerate(RISERS)}
+    bottom = {net: track_y(2, net)[0] for net in RISERS if net in LOGIC_TRACKS[2]}
+    bottom.update(VSS=sum(VSS_TRUNK) / 2, VDD=sum(VDD_TRUNK) / 2, VREF=VDD_TRUNK[0] - 1.5)
+    lanes = {n: dac[t] for n, t in zip("ABC", ("c1top", "vdac", "cdtop"))}
+    bottoms = {n: dac[t] for n, t in zip("ABC", ("c1bottom", "c2bottom", "cdbottom"))}
+    switches = dac_switches(top, lanes, bottoms, riser_x, bottom)
+
+    # phase logic rows and the met3 lines between them
+    inputs = {}
+    for index, cells in enumerate(LOGIC_ROWS):
+        links = [(net, track_y(index, net)[1], x) for net, x in LOGIC_LINKS.items() if net in LOGIC_TRACKS[index]]
+        if index == 2:
+            links += [(net, track_y(2, net)[1], riser_x[net]) for net in bottom if net in LOGIC_TRACKS[2]]
+        if index == 1:
+            links += [(net, track_y(1, net)[1], x) for net, x in TRACK_EXITS.items()]
+        links = [(net, track, x - LOGIC_X) for net, track, x in links]
+        part, info = logic_row(cells, LOGIC_TRACKS[index], LOGIC_COUNT, links)
+        top.place(part, LOGIC_X, LOGIC_Y[index])
+        for (net, track), xs in info["spans"].items():
+            if net in ("CLK", "BIT", "SHARE", "XFER", "RST"):
+                inputs[net] = (LOGIC_X + min(xs), LOGIC_Y[index] + TRACK0 + track * TRACK_PITCH)
+        rail_vss, rail_vdd = LOGIC_Y[index], LOGIC_Y[index] + info["height"]
+        for y, x in ((rail_vss, LOGIC_X - 2.0), (rail_vdd, LOGIC_X - 1.0)):
+            top.rect("m1", x - 0.3, y - 0.24, LOGIC_X, y + 0.24)
+            top.via(x, y, "m1", "m3")
+    for net, x in LOGIC_LINKS.items():
+        ys = [track_y(index, net)[0] for index in range(3) if net in LOGIC_TRACKS[index]]
+        top.wire("m3", [(x, min(ys)), (x, max(ys))], 0.3)
+    for x, trunk, rail in ((LOGIC_X - 2.0, VSS_TRUNK, 0.0), (LOGIC_X - 1.0, VDD_TRUNK, None)):
+        low = LOGIC_Y[0] if rail is not None else LOGIC_Y[0] + info["height"]
+        top.wire("m3", [(x, low), (x, sum(trunk) / 2)], 0.3)
+        top.via(x, sum(trunk) / 2, "m3", "m4")
+
+    # supply trunks under the arrays
+    left, right = 0.0, HOLD_X + 52.0
+    top.rect("m4", left, VSS_TRUNK[0], right, VSS_TRUNK[1])
+    top.rect("m4", left, VDD_TRUNK[0], right, VDD_TRUNK[1])
+    for x in (10.0, 50.0, 90.0):
+        top.rect("m4", x, VSS_TRUNK[1], x + 1.0, -3.0)
+    for net in ("VSS", "VDD"):
+        top.via(riser_x[net], bottom[net], "m3", "m4")
+
+    # long lines: transfer and reset to the integrator switches, track and its complement to the hold
+    for net in ("TRANSFER", "RESET"):
+        top.via(riser_x[net], LONG[net], "m3", "m4")
+        top.wire("m4", [(riser_x[net], LONG[net]), (246.0, LONG[net])], 0.5)
+    for net, x in TRACK_EXITS.items():
+        y = track_y(1, net)[0]
+        top.wire("m3", [(x, y), (x, LONG[net])], 0.3)
+        top.via(x, LONG[net], "m3", "m4")
+        top.wire("m4", [(x, LONG[net]), (HOLD_X + 16.0, LONG[net])], 0.5)
+
+    # integrator OTA
+    part, local = ota()
+    top.place(part, OTA_X, OTA_Y)
+    amp = moved(local, OTA_X, OTA_Y)
+    x, y = amp["VDD"]
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, sum(VDD_TRUNK) / 2)], 0.3)
+    top.via(x, sum(VDD_TRUNK) / 2, "m3", "m4")
+    x, y = amp["VSS"]
+    x += 1.3
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, sum(VSS_TRUNK) / 2)], 0.3)
+    top.via(x, sum(VSS_TRUNK) / 2, "m3", "m4")
+
+    # summing node: c2 bottom switch, cf top plates, cl switch and the ota input
+    sum_bus = plates["SUM"]
+    x, y = switches["bottom"]["bus.SUM"]
+    top.via(x, y, "m2", "m4")
+    top.wire("m4", [(x, y), (PLATES_X - 2.0, y), (PLATES_X - 2.0, sum_bus[1])], 0.5)
+    top.via(PLATES_X - 2.0, sum_bus[1], "m3", "m4")
+    x = amp["SUM.right"][0]
+    top.wire("m3", [(x, sum_bus[1]), (x, amp["SUM"][1])], 0.3)
+    top.via(x, amp["SUM"][1], "m2", "m3")
+
+    # cl switches
+    y0 = -3.4
+    part, local = row([("tie", "ptap", 0.5, 2.0, "VSS"), (None, "space", 0.4),
+                       ("sum", "nlvt", 2.0, 0.15, ["cltop", "TRANSFER", "SUM", "TRANSFER", "cltop"]),
+                       (None, "space", 0.4),
+                       ("short", "nlvt", 2.0, 0.15, ["cltop", "RESET", "VINTFB", "RESET", "cltop"])],
+                      {"VSS": 0.35, "SUM": 1.0, "VINTFB": 1.0, "cltop": 1.65})
+    x0 = 238.0
+    top.place(part, x0, y0)
+    sw = moved(local, x0, y0)
+    x, y = sw["bus.SUM"]
+    top.wire("m3", [(PLATES_X - 2.0, sum_bus[1]), (x, sum_bus[1])], 0.5)
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, sum_bus[1])], 0.3)
+    x, y = sw["bus.VINTFB"]
+    top.wire("m2", [(x, y), (x + 1.5, y)], 0.32)
+    x += 1.5
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, ARRAY_Y)], 0.3)
+    x, y = sw["bus.cltop.right"]
+    top.via(x, y, "m2", "m4")
+    top.wire("m4", [(x, y), (x, plates[cl][1])], 0.5)
+    x, y = sw["tie.sd0"]
+    top.via(x, y, "m1", "m3")
+    top.wire("m3", [(x, y), (x, sum(VSS_TRUNK) / 2)], 0.3)
+    top.via(x, sum(VSS_TRUNK) / 2, "m3", "m4")
+    for device, net, dx in (("sum", "TRANSFER", 0.0), ("short", "RESET", 0.0)):
+        pads = [sw[f"{device}.g0"], sw[f"{device}.g1"]]
+        top.wire("m1", pads, 0.26)
+        x, y = pads[0]
+        top.via(x, y, "m1", "m3")
+        top.wire("m3", [(x, y), (x, LONG[net])], 0.3)
+        top.via(x, LONG[net], "m3", "m4")
+
+    # feedback plates to the transfer switch of the vdac node
+    x, y = switches["B"]["bus.T"]
+    top.via(x, y, "m2", "m4")
+    top.wire("m4", [(x, y), (x, 50.0), (PLATES_X - 1.5, 50.0)], 0.5)
+    top.via(PLATES_X - 1.5, 50.0, "m3", "m4")
+    top.wire("m3", [(PLATES_X - 1.5, 50.0), (PLATES_X, 50.0)], 0.5)
+
+    # output hold: series resistor, switch and dummies, hold capacitor
+    amp_vint = amp["VINT"]
+    res_x, res_y = OTA_X + 66.0, -16.0
+    heads = resistor(top, res_x, res_y, 52.0, horizontal=True)
+    for head in heads:
+        top.via(*head, "li", "m1")
+    top.via(*heads[0], "m1", "m4")
+    top.wire("m4", [amp_vint, (res_x - 1.5, amp_vint[1]), (res_x - 1.5, res_y), heads[0]], 0.5)
+    hy = -24.0
+    part, local = row([("tie", "ptap", 0.5, 2.0, "VSS"), (None, "space", 0.4),
+                       ("holdn", "nlvt", 2.0, 0.15, ["held", "TRACK", "VOUT"]), (None, "space", 0.4),
+                       ("dummyn", "nlvt", 1.0, 0.15, ["VOUT", "TRACKB", "VOUT"]), (None, "space", 1.0),
+                       ("well", "ntap", 0.5, 2.0, "VDD"), (None, "space", 0.4),
+                       ("dummyp", "plvt", 1.0, 0.35, ["VOUT", "TRACK", "VOUT"]), (None, "space", 0.4),
+                       ("holdp", "plvt", 2.0, 0.35, ["held", "TRACKB", "VOUT"])],
+                      {"VSS": 0.3, "VDD": 0.3, "VOUT": 0.76, "held": 1.65})
+    hx = HOLD_X + 2.0
+    top.place(part, hx, hy)
+    hs = moved(local, hx, hy)
+    x, y = heads[1]
+    top.wire("m1", [(x, y), (x + 1.0, y), (x + 1.0, hs["bus.held"][1])], 0.26)
+    top.via(x + 1.0, hs["bus.held"][1], "m1", "m2")
+    top.wire("m2", [(x + 1.0, hs["bus.held"][1]), hs["bus.held"]], 0.32)
+    x, y = hs["bus.VOUT.right"]
+    top.wire("m2", [(x, y), (x + 1.5, y)], 0.32)
+    x += 1.5
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, hold["VOUT"][1])], 0.3)
+    top.via(x, hold["VOUT"][1], "m3", "m4")
+    for key, trunk in (("bus.VSS", VSS_TRUNK), ("bus.VDD", VDD_TRUNK)):
+        x, y = hs[key]
+        top.via(x, y, "m2", "m3")
+        top.wire("m3", [(x, y), (x, sum(trunk) / 2)], 0.3)
+        top.via(x, sum(trunk) / 2, "m3", "m4")
+    for devices, net in ((("holdn", "dummyp"), "TRACK"), (("dummyn", "holdp"), "TRACKB")):
+        for k, device in enumerate(devices):
+            x, y = hs[f"{device}.g0"]
+            top.via(x, y, "m1", "m3")
+            top.wire("m3", [(x, y), (x, LONG[net])], 0.3)
+            top.via(x, LONG[net], "m3", "m4")
+    x, y = hold["plate"]
+    top.rect("m3", x + 0.2, sum(VSS_TRUNK) / 2 - 0.25, x + 1.2, y + 0.2)
+    top.via(x + 0.7, sum(VSS_TRUNK) / 2, "m3", "m4")
+
+    # ports and probe labels
+    ports = {
+        "VDD": ("m4", (right - 1.0, sum(VDD_TRUNK) / 2)), "VSS": ("m4", (right - 1.0, sum(VSS_TRUNK) / 2)),
+        "VREF": ("m3", switches["VREF"]), "VCM": ("m3", amp["VCM"]), "IB": ("m1", amp["IB"]),
+        "SUM": ("m3", (PLATES_X - 1.0, sum_bus[1])), "VINT": ("m4", amp_vint),
+        "VINTFB": ("m3", (PLATES_X - 0.5, 50.0)), "VOUT": ("m4", hold["VOUT"]),
+        "vdac": ("m3", lanes["B"]), "c1top": ("m3", lanes["A"]), "cdtop": ("m3", lanes["C"]),
+    }
+    for net, point in inputs.items():
+        ports[net] = ("m2", point)
+    for name, (layer, (x, y)) in ports.items():
+        top.label(layer, x, y, name)
+    return top
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+    library = gdstk.Library()
+    library.add(build().cell)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main()
