@@ -810,14 +810,17 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_bottom):
     pins["VREF"] = (vref_x, riser_bottom["VREF"])
 
     # sharing lanes into the rows, and the tuning stubs that even out their lengths
-    for node, jog in zip("ABC", (106.8, None, 106.8)):
+    for node, jog in zip("ABC", (106.5, None, 106.5)):
         x, y = lanes[node]
         bus_x, bus_y = pins[node]["bus.N"]
         path = [(x, y), (jog, y), (jog, bus_y), (bus_x, bus_y)] if jog else [(x, y), (bus_x, bus_y)]
         top.wire("m3", path, 0.5)
         top.via(bus_x, bus_y, "m2", "m3")
-    for node, (x, y0, y1) in STUBS.items():
-        top.wire("m3", [(x, y0), (x, y1)], 0.5)
+    x, y = lanes["B"]
+    top.wire("m3", [(STUB_X, y - TRIM["B"]), (STUB_X, y + TRIM["B"])], 0.5)
+    for node, side in (("A", 1), ("C", -1)):
+        y = pins[node]["bus.N"][1]
+        top.wire("m3", [(106.5, y), (106.5, y + side * TRIM[node])], 0.5)
 
     # bottom-plate switches
     bottom_rows = {
@@ -865,8 +868,10 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_bottom):
     return pins
 
 
-# extra lane length per node, set from the extracted capacitances: (x, y0, y1) of a met3 stub
-STUBS = {}
+# lane trims in um, set from the extracted capacitances: the vdac lane has no jog, so a stub up and
+# down from it makes up the length; the c1top and cdtop jogs run on past their rows
+STUB_X = 107.4
+TRIM = {"A": 1.8, "B": 3.65, "C": 0.0}
 
 
 # phase logic of cells/dac.spice and the hold's track logic, one list per row
@@ -1060,7 +1065,7 @@ def build():
         top.via(x, LONG[net], "m3", "m4")
 
     # feedback plates to the transfer switch of the vdac node
-    x, y = switches["B"]["bus.T"]
+    x, y = switches["B"]["bus.T.right"]
     top.via(x, y, "m2", "m4")
     top.wire("m4", [(x, y), (x, 50.0), (PLATES_X - 1.5, 50.0)], 0.5)
     top.via(PLATES_X - 1.5, 50.0, "m3", "m4")
