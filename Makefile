@@ -44,3 +44,13 @@ signoff: all python
 
 clean:
 	rm -rf build spec
+
+# core layout: the gdstk script writes the GDS, KLayout draws the picture in doc/
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/core.py build/layout/core.gds
+
+layout-png: layout
+	GDS=build/layout/core.gds PNG=doc/core_layout.png klayout -zz -r layout/png.py
