@@ -15,7 +15,8 @@ vcode7 code7_source 0 0
 vcode8 code8_source 0 0
 vcode9 code9_source 0 0
 
-.ic v(xdut.vint)=0.3 v(xdut.vout)=0.3 v(xdut.sum)=0.3 v(xdut.vref)=0.8
+* the integrator starts at the pedestal, above the level shift, so the V-to-I amplifier starts in regulation
+.ic v(xdut.vint)=0.30325 v(xdut.vout)=0.30325 v(xdut.sum)=0.3 v(xdut.vref)=0.8
 
 .control
 set num_threads=1

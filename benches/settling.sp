@@ -17,7 +17,8 @@ vcode7 code7_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033
 vcode8 code8_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
 vcode9 code9_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
 
-.ic v(xdut.vint)=0.3 v(xdut.vout)=0.3 v(xdut.sum)=0.3 v(xdut.vref)=0.8
+* the integrator starts at the pedestal, above the level shift, so the V-to-I amplifier starts in regulation
+.ic v(xdut.vint)=0.30325 v(xdut.vout)=0.30325 v(xdut.sum)=0.3 v(xdut.vref)=0.8
 
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1 and so double the run time
 .option xtrtol=7

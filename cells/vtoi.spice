@@ -8,12 +8,47 @@ xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=
 * 50 uA second stage, ten diode units
 xmload gate IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
+* reference-side copy of the level-shift network
+* fast steps of sense reach fb through the bypass of r_ls, divided by the input capacitance at fb,
+* and the rest follows through r_ls with a 170 ns tail. The same network, with no current in it,
+* divides the reference alike, so the output follows vout without that overshoot and tail.
+xrm0 VINT rm0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm1 rm0 rm1 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm2 rm1 rm2 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm3 rm2 rm3 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm4 rm3 rm4 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm5 rm4 rm5 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm6 rm5 rm6 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm7 rm6 rm7 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm8 rm7 rm8 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm9 rm8 rm9 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm10 rm9 rm10 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+xrm11 rm10 match sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as r_ls
+c_rm_in VINT VSS 20.166f
+c_rm0 rm0 VSS 40.332f
+c_rm1 rm1 VSS 40.332f
+c_rm2 rm2 VSS 40.332f
+c_rm3 rm3 VSS 40.332f
+c_rm4 rm4 VSS 40.332f
+c_rm5 rm5 VSS 40.332f
+c_rm6 rm6 VSS 40.332f
+c_rm7 rm7 VSS 40.332f
+c_rm8 rm8 VSS 40.332f
+c_rm9 rm9 VSS 40.332f
+c_rm10 rm10 VSS 40.332f
+c_rm_match match VSS 20.166f
+xcm0 match VINT sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; same two 1 pf units as the r_ls bypass
+xcm1 match VINT sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; same two 1 pf units as the r_ls bypass
+* bottom-plate parasitic of the copy, 2% estimate
+c_cm_bottom VINT VSS 40f
+
 * input pair
 * lvt with its well at vdd, so body effect lifts the tail and keeps the pair saturated at ff_085C_1v98
 * lvt pfet vth mismatch is 10.9 mV um, so 640 um2 a device leaves 0.61 mV of pair offset at one sigma
 * 12.5 ua each in moderate inversion, l=2 for gain
 xm1 diode FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
-xm2 first VINT tail VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+xm2 first match tail VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+
 * lvt mirror keeps the pair drains low
 * 72 um2 at about 0.2 V overdrive, gm near half the pair's, adds 0.43 mV of offset with its pole near 17 mhz
 xm3 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

@@ -4,15 +4,19 @@ VREF_NOMINAL = 0.8
 VCM_NOMINAL = 0.3
 INTEGRATOR_GAIN = 1.0 / 8.0
 FULL_SCALE_MA = 20.0
+SENSE_OHM = 5.0
 
 # first code settled from .ic, each later code held for enough transfers to leave p^4 or less
 TRIM_STEPS = [(trim.LOW_CODE, 3), (trim.HIGH_CODE, 5)]
 CONFIRM_STEPS = [(0, 3), (trim.LOW_CODE, 4), (trim.HIGH_CODE, 5)]
 
 
-def settled_vint(code, gain_code):
-    """Integrator output for a held code, used as the starting state."""
-    return VCM_NOMINAL + INTEGRATOR_GAIN * vref(gain_code) * code / 1024
+def settled_vint(code, gain_code, offset_code):
+    """Integrator output for a held code, used as the starting state. It includes the pedestal,
+    because a start below the level shift rails the V-to-I amplifier, which then takes several
+    updates to recover at the pedestal current."""
+    vcm = VCM_NOMINAL + (offset_code - trim.DEFAULT_OFFSET) * trim.OFFSET_STEP_MA * SENSE_OHM * 1e-3
+    return vcm + trim.PEDESTAL_MA * SENSE_OHM * 1e-3 + INTEGRATOR_GAIN * vref(gain_code) * code / 1024
 
 
 def vref(gain_code):
@@ -49,7 +53,7 @@ def deck(corner, title, *, gain_code, offset_code, schedule, pa, stop_ns, at_tri
     if at_trim_point:
         settings = f".temp {bench.TRIM_TEMP:g}\n.param vdd={bench.TRIM_VDD:g}\n"
     first_code = schedule[0][1]
-    start = settled_vint(first_code, gain_code)
+    start = settled_vint(first_code, gain_code, offset_code)
     measures = [f"meas tran {name} avg i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in averages]
     measures += [f"meas tran {name} pp i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in ripples]
     measures += [f"meas tran {name} find v({node}) at={at:.4f}n" for name, at in samples]
