@@ -82,33 +82,24 @@ class Drawing:
 
 
 def moved(pins, dx, dy, flip=False, mirror=False):
-    """Pin table of a part placed by Drawing.place."""
-    def point(x, y):
-        return (-x if mirror else x) + dx, (-y if flip else y) + dy
-
-    out = {}
-    for name, value in pins.items():
-        if name in ("size", "nets"):
-            out[name] = value
-        elif isinstance(value, list):
-            out[name] = [point(*item) for item in value]
-        else:
-            out[name] = point(*value)
-    return out
+    """Pin table of a part placed by Drawing.place; "size" is a size, not a place."""
+    return {name: value if name == "size" else
+            ((-value[0] if mirror else value[0]) + dx, (-value[1] if flip else value[1]) + dy)
+            for name, value in pins.items()}
 
 
-def mos(kind, w, l, nets, both=False, gap=0.06):
+def mos(kind, w, l, nets, gap=0.06):
     """Diffusion strip with its gates, in local coordinates (diffusion from y = 0 to w).
 
     `nets` alternates source/drain and gate nets: [sd0, g0, sd1, g1, ..., sdN]. Every
     source/drain gets a met1 strip over the diffusion and every gate a met1 pad above it.
     Returns the drawing and its pins: (x, y) at each strip's middle and each gate pad.
-    With `both`, every gate also gets a pad below the diffusion (pins g0b, g1b, ...)."""
+    `gap` is the least spacing from a contact to a gate."""
     part = Drawing("mos")
     gates = nets[1::2]
     count = len(gates)
     x = 0.06
-    strips, poles = [], []
+    strips, gate_left = [], []
     for index in range(count + 1):
         strips.append(x)
         if index == count:
@@ -116,7 +107,7 @@ def mos(kind, w, l, nets, both=False, gap=0.06):
         shared = 0 < index + 1 < count and gates[index] == gates[index + 1]
         gap_after = gap if index + 1 == count or shared else max(gap, (0.54 - l - 0.17) / 2)
         gap_before = gap if index == 0 or gates[index - 1] == gates[index] else max(gap, (0.54 - l - 0.17) / 2)
-        poles.append(x + 0.17 + gap_before)
+        gate_left.append(x + 0.17 + gap_before)
         x = x + 0.17 + gap_before + l + gap_after
     length = strips[-1] + 0.17 + 0.06
     part.rect("diff", 0, 0, length, w)
@@ -139,22 +130,20 @@ def mos(kind, w, l, nets, both=False, gap=0.06):
         part.rect("m1", left - 0.03, low, left + 0.2, high)
         pins[f"sd{index}"] = (left + 0.085, w / 2)
 
-    # gates, each with a contact pad above the diffusion
-    pad_y = w + 0.2 + 0.165
-    sides = [(pad_y, "")] + ([(-0.365, "b")] if both else [])
-    for index, pole in enumerate(poles):
-        centre = pole + l / 2
-        part.rect("poly", pole, min(-0.13, sides[-1][0]), pole + l, pad_y)
-        for y, suffix in sides:
-            part.poly_contact(centre, y)
-            part.via(centre, y, "li", "m1")
-            pins[f"g{index}{suffix}"] = (centre, y)
-            if index and gates[index] == gates[index - 1]:
-                previous = poles[index - 1] + l / 2
-                part.rect("poly", previous, y - 0.165, centre, y + 0.165)
-                part.rect("npc", previous, y - 0.185, centre, y + 0.185)
-                part.rect("li", previous, y - 0.085, centre, y + 0.085)
-                part.rect("m1", previous, y - 0.145, centre, y + 0.145)
+    # gates, each with a contact pad above the diffusion, neighbours on one net joined
+    y = w + 0.2 + 0.165
+    for index, left in enumerate(gate_left):
+        centre = left + l / 2
+        part.rect("poly", left, -0.13, left + l, y)
+        part.poly_contact(centre, y)
+        part.via(centre, y, "li", "m1")
+        pins[f"g{index}"] = (centre, y)
+        if index and gates[index] == gates[index - 1]:
+            previous = gate_left[index - 1] + l / 2
+            part.rect("poly", previous, y - 0.165, centre, y + 0.165)
+            part.rect("npc", previous, y - 0.185, centre, y + 0.185)
+            part.rect("li", previous, y - 0.085, centre, y + 0.085)
+            part.rect("m1", previous, y - 0.145, centre, y + 0.145)
 
     # implants and well
     n_type = kind.startswith("n")
@@ -164,7 +153,6 @@ def mos(kind, w, l, nets, both=False, gap=0.06):
     if not n_type:
         part.rect("nwell", -0.18, -0.18, length + 0.18, w + 0.18)
     pins["size"] = (length, w)
-    pins["nets"] = nets
     return part, pins
 
 
@@ -291,7 +279,11 @@ def dac_array():
             part.rect("m3", lane_left, gap + low, lane_right, gap + high)
             pins[TOP_PLATE[name]] = (lane_left, gap + (low + high) / 2)
 
-    # bottom plates: nested lanes outside each real row, joined across the middle gap in met2
+    # bottom plates: nested lanes outside each real row, joined across the middle gap in met2,
+    # each net in its own column gap
+    crossing = {"A": (centre[2] + centre[3]) / 2 + 0.6, "B": (centre[1] + centre[2]) / 2,
+                "C": (centre[2] + centre[3]) / 2 - 0.6}
+    ends = {name: [] for name in "ABC"}
     for row, pattern in zip(("upper", "lower"), DAC_ROWS):
         names = pattern.split()
         outward = 1 if row == "upper" else -1
@@ -303,41 +295,28 @@ def dac_array():
             y0, y1 = edge + outward * low, edge + outward * high
             if reach == "inner":
                 part.rect("m3", centre[2] - side / 2 - 0.14, y0, centre[3] + side / 2 + 0.14, y1)
+                y = edge + outward * 0.45
             else:
-                left = centre[min(columns)] - 0.5
-                if reach == "outer" and name == ("A" if row == "upper" else "C"):
-                    left = lane_left
+                left = lane_left if reach == "outer" else centre[min(columns)] - 0.5
                 part.rect("m3", left, y0, centre[max(columns)] + 0.5, y1)
                 for c in columns:
                     part.rect("m3", centre[c] - 0.5, edge, centre[c] + 0.5, y1)
-            y_mid = (y0 + y1) / 2 if reach != "inner" else edge + outward * 0.45
-            if reach == "outer" and left == lane_left:
-                pins[BOTTOM_PLATE[name]] = (lane_left, y_mid)
+                y = (y0 + y1) / 2
+            if reach == "outer":
+                pins[BOTTOM_PLATE[name]] = (lane_left, y)
             if name == "B" and row == "lower":
-                part.via(centre[1] - 0.2, y_mid, "m2", "m3")
-                part.wire("m2", [(centre[1] - 0.2, y_mid), (lane_left, y_mid)], 0.4)
-                pins[BOTTOM_PLATE[name]] = (lane_left, y_mid)
-            # crossing of the middle gap, each net in its own column gap
-            cross = {"A": (2, 0.6), "C": (2, -0.6), "B": (1, 0.0)}[name]
-            x_cross = (centre[cross[0]] + centre[cross[0] + 1]) / 2 + cross[1]
-            part.via(x_cross, y_mid, "m2", "m3")
-    for name in "ABC":
-        cross = {"A": (2, 0.6), "C": (2, -0.6), "B": (1, 0.0)}[name]
-        x_cross = (centre[cross[0]] + centre[cross[0] + 1]) / 2 + cross[1]
-        ys = []
-        for row, pattern in zip(("upper", "lower"), DAC_ROWS):
-            columns = [c for c, other in enumerate(pattern.split()) if other == name]
-            reach = {2: "inner", 1: "middle", 0: "outer"}[min(columns)]
-            low, high = BOTTOM_LANES[reach]
-            outward = 1 if row == "upper" else -1
-            edge = row_y[row] + (side if outward > 0 else 0)
-            ys.append((edge + outward * (low + high) / 2) if reach != "inner" else edge + outward * 0.45)
-        part.wire("m2", [(x_cross, ys[0]), (x_cross, ys[1])], 0.4)
+                part.via(centre[1] - 0.2, y, "m2", "m3")
+                part.wire("m2", [(centre[1] - 0.2, y), (lane_left, y)], 0.4)
+                pins[BOTTOM_PLATE[name]] = (lane_left, y)
+            part.via(crossing[name], y, "m2", "m3")
+            ends[name].append(y)
+    for name, (upper, lower) in ends.items():
+        part.wire("m2", [(crossing[name], upper), (crossing[name], lower)], 0.4)
     return part, pins
 
 
-def row(items, buses, both=False):
-    """Devices left to right, diffusion from y = 0 up, gate pads below (and above with `both`).
+def row(items, buses):
+    """Devices left to right, diffusion from y = 0 up, gate pads below.
 
     items: (name, kind, w, l, nets) for a transistor, (name, "ptap" or "ntap", width, height, net)
     for a tie, or (None, "space", dx). buses: {net: y}, a met2 bus at height y over the row
@@ -359,10 +338,10 @@ def row(items, buses, both=False):
             x += width
             continue
         w, l, nets = item[2:]
-        device, local = mos(kind, w, l, nets, both)
+        device, local = mos(kind, w, l, nets)
         part.place(device, x, w, flip=True)
         for key, value in moved(local, x, w, flip=True).items():
-            if key not in ("size", "nets"):
+            if key != "size":
                 pins[f"{name}.{key}"] = value
         for index, net in enumerate(nets[0::2]):
             strips.append((net, x + local[f"sd{index}"][0], 0, w))
@@ -447,7 +426,7 @@ def resistor(d, x, y, length, width=0.5, horizontal=False):
     for xc, yc in ends:
         d.box("licon", xc, yc, 0.17)
         d.box("li", xc, yc, 0.33, 0.33)
-        d.box("npc", xc, yc, 0.57, 0.57) if horizontal else d.box("npc", xc, yc, max(width, 0.27) + 0.2, 0.57)
+        d.box("npc", xc, yc, 0.57 if horizontal else width + 0.2, 0.57)
     return ends
 
 
@@ -485,9 +464,8 @@ def ota():
     pad = lower_y + 0.365
 
     # diode-connected strips down to their gate bars
-    for key in ("mirror.sd13",):
-        x = p[key][0]
-        part.rect("m1", x - 0.115, -0.4, x + 0.115, 0.3)
+    x = p["mirror.sd13"][0]
+    part.rect("m1", x - 0.115, -0.4, x + 0.115, 0.3)
     for key in ("load.sd1", "load.sd7"):
         x = n[key][0]
         part.rect("m1", x - 0.115, lower_y - 0.3, x + 0.115, pad + 0.1)
