@@ -529,6 +529,8 @@ def ota():
 
 # logic gates as aligned nmos and pmos strips, columns of strips and gates shared by both
 def inv(a, y, wn=0.42, wp=0.84, l=0.15):
+    """Inverter with its output on the left column, so that a chain of them running leftward can
+    be joined by met1 bridges across the supply columns."""
     if max(wn, wp) > 2.0:
         return [dict(n=[y, a, "VSS", a, y], p=[y, a, "VDD", a, y], wn=wn / 2, wp=wp / 2, l=l)]
     return [dict(n=[y, a, "VSS"], p=[y, a, "VDD"], wn=wn, wp=wp, l=l)]
@@ -568,7 +570,8 @@ def logic_row(cells, tracks, count, links=()):
     """One row of gates between a VSS rail (y = 0) and a VDD rail, wired on met2 tracks.
 
     cells: list of stacks from the gate functions. tracks: {net: index or [indices]} for every
-    net with a pin in the row. links: (net, track, x) points where a met3 line lands on a track.
+    net with a pin in the row, or "bridge" for a net whose neighbouring pins are joined on met1
+    across the middle of the row. links: (net, track, x) points where a met3 line lands on a track.
     Pins are met1 columns through the middle of the row; a column whose nmos and pmos nets
     differ is split, its lower half serving tracks below count / 2 and its upper half the rest.
     A pin lands on the first of its net's tracks that it reaches, a jumper on all of them."""
@@ -629,7 +632,14 @@ def logic_row(cells, tracks, count, links=()):
     if tracks is None:
         return part, {"width": width, "height": vdd_y, "pins": pins}
 
-    # tracks
+    # bridges, then tracks
+    for net in [net for net, track in tracks.items() if track == "bridge"]:
+        xs = [column for other, column, _, _, _ in pins if other == net]
+        between = [other for other, column, _, _, _ in pins if min(xs) < column < max(xs) and other != net]
+        if between:
+            raise ValueError(f"the bridge of {net} would cross {between}")
+        part.wire("m1", [(min(xs), middle), (max(xs), middle)], 0.26)
+    pins = [pin for pin in pins if tracks.get(pin[0]) != "bridge"]
     spans = {}
     for net, column, low, high, join in pins:
         if net not in tracks:
@@ -737,13 +747,11 @@ NODE_TRACKS = {
     "top": {"VSS": 0, "VDD": 1},
     "bottom": {"VSS": 0, "VDD": 1, "c2_bottom_ground": 2, "TRANSFER": 3},
 }
-RISERS = ["share_on", "share_on_b", "c1_ground", "c1_charge", "c1_charge_b", "TRANSFER", "RESET",
-          "cd_ground", "cd_charge", "cd_charge_b", "c2_bottom_ground", "VSS", "VDD"]
 SWITCH_X = 107.0
 ROW_Y = {"top": 44.5, "A": 38.0, "B": 29.0, "C": 20.0, "D": 11.0, "bottom": 5.5}
 
 
-def dac_switches(top, lanes, bottoms, riser_x, riser_bottom):
+def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
     """Switch rows of the three sharing nodes, the share switch and the bottom-plate switches.
 
     lanes: {node: (x, y)} where each sharing lane leaves the array; bottoms likewise for the
@@ -784,8 +792,8 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_bottom):
     vref_x = (pins["A"]["charge_p1.sd4"][0] + pins["A"]["charge_p2.sd0"][0]) / 2
     for node in "ABC":
         top.via(vref_x, pins[node]["bus.V"][1], "m2", "m3")
-    top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, riser_bottom["VREF"])], 0.3)
-    pins["VREF"] = (vref_x, riser_bottom["VREF"])
+    top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, vref_bottom)], 0.3)
+    pins["VREF"] = (vref_x, vref_bottom)
 
     # sharing lanes into the rows, and the tuning stubs that even out their lengths
     for node, jog in zip("ABC", (106.5, None, 106.5)):
@@ -835,14 +843,13 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_bottom):
     bus_x, bus_y = pins["bottom"]["bus.c2b"]
     top.wire("m2", [(x, y), (106.5, y), (106.5, bus_y), (bus_x, bus_y)], 0.32)
 
-    # risers down to the logic
-    tops = {}
-    for name in ("A", "B", "C", "top", "bottom"):
+    # risers through the channel tracks of their net and on to the caller's ends
+    ends = {net: list(extra) for net, extra in riser_ends.items()}
+    for name in ("A", "B", "C", "D", "top", "bottom"):
         for net, index in NODE_TRACKS[name].items():
-            tops[net] = max(tops.get(net, -1e9), ROW_Y[name] - 1.0 - 0.46 * index)
+            ends[net].append(ROW_Y[name] - 1.0 - 0.46 * index)
     for net, x in riser_x.items():
-        top.wire("m3", [(x, tops[net]), (x, riser_bottom[net])], 0.3)
-        pins["riser." + net] = (x, riser_bottom[net])
+        top.wire("m3", [(x, min(ends[net])), (x, max(ends[net]))], 0.3)
     return pins
 
 
@@ -852,61 +859,70 @@ STUB_X = 107.4
 TRIM = {"A": 1.8, "B": 3.65, "C": 0.0}
 
 
-# phase logic of cells/dac.spice and the hold's track logic, one list per row
+# phase logic of cells/dac.spice and the hold's track logic, one list per row: phases, delay chains
+# and the c1 and cd gates; latches; share, transfer, reset and c2 bottom gates
 LOGIC_ROWS = [
-    inv("CLK", "clock_b") + inv("clock_b", "clock") + nor2("clock_b", "phi2late", "phi1raw")
-    + inv("phi1raw", "phi1b", 0.84, 1.68) + inv("phi1b", "phi1", 1.68, 3.36)
-    + inv("phi1", "gap1", 0.42, 0.42, 0.8) + inv("gap1", "phi1late", 0.42, 0.42, 0.8)
-    + nor2("clock", "phi1late", "phi2raw") + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi2b", "phi2", 1.68, 3.36)
-    + inv("phi2", "gap2", 0.42, 0.42, 0.8) + inv("gap2", "phi2late", 0.42, 0.42, 0.8)
-    + inv("phi1", "discharge1", 0.42, 0.42, 1.0) + inv("discharge1", "discharge2", 0.42, 0.42, 1.0)
-    + inv("discharge2", "discharge3", 0.42, 0.42, 1.7) + inv("discharge3", "discharged")
-    + inv("discharged", "charge1", 0.42, 0.42, 1.0) + inv("charge1", "charge"),
+    # c1 and cd drivers first, next to the switch rows
+    drive("c1_charge_n", "c1_charge", "c1_charge_b", 2.0, 4.0)
+    + drive("cd_charge_n", "cd_charge", "cd_charge_b", 2.0, 4.0)
+    + inv("c1_ground_n", "c1_ground", 1.0, 2.0) + inv("cd_ground_n", "cd_ground", 1.0, 2.0)
+    + nand2("phi1", "c1_release", "c1_ground_n") + nand2("phi1", "cd_release", "cd_ground_n")
+    + nand3("phi1", "bit_q", "charge", "c1_charge_n") + nand3("phi1", "bit_qb", "charge", "cd_charge_n")
+    + nand2("bit_q", "discharged", "c1_release") + nand2("bit_qb", "discharged", "cd_release")
+    # charge and discharge chains running leftward, stages bridged
+    + inv("charge1", "charge") + inv("discharged", "charge1", 0.42, 0.42, 1.0)
+    + inv("discharge3", "discharged") + inv("discharge2", "discharge3", 0.42, 0.42, 1.7)
+    + inv("discharge1", "discharge2", 0.42, 0.42, 1.0) + inv("phi1", "discharge1", 0.42, 0.42, 1.0)
+    # the ring of the non-overlap generator, in zigzag so that no link spans more than one gate
+    + nor2("clock", "phi1late", "phi2raw") + inv("gap1", "phi1late", 0.42, 0.42, 0.8)
+    + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi1", "gap1", 0.42, 0.42, 0.8)
+    + inv("phi2b", "phi2", 1.68, 3.36) + inv("phi1b", "phi1", 1.68, 3.36)
+    + inv("phi2", "gap2", 0.42, 0.42, 0.8) + inv("phi1raw", "phi1b", 0.84, 1.68)
+    + inv("gap2", "phi2late", 0.42, 0.42, 0.8) + nor2("clock_b", "phi2late", "phi1raw")
+    + inv("clock_b", "clock") + inv("CLK", "clock_b"),
     latch("BIT", "phi2", "phi2b", "bit_q", "bit_qb", "bit_s") + jumper("phi2") + jumper("phi2b")
     + latch("share_q", "phi2", "phi2b", "share_late", "share_late_b", "late_s")
     + nand2("share_q", "share_late", "track_n") + drive("track_n", "TRACK", "TRACKB", 1.0, 2.0)
     + latch("SHARE", "phi1", "phi1b", "share_q", "share_qb", "share_s") + jumper("phi1") + jumper("phi1b")
     + latch("XFER", "phi1", "phi1b", "xfer_q", "xfer_qb", "xfer_s")
     + latch("RST", "phi1", "phi1b", "rst_q", "rst_qb", "rst_s"),
-    nand2("bit_q", "discharged", "c1_release") + nand2("phi1", "c1_release", "c1_ground_n")
-    + inv("c1_ground_n", "c1_ground", 1.0, 2.0) + nand3("phi1", "bit_q", "charge", "c1_charge_n")
-    + drive("c1_charge_n", "c1_charge", "c1_charge_b", 2.0, 4.0)
-    + nand2("bit_qb", "discharged", "cd_release") + nand2("phi1", "cd_release", "cd_ground_n")
-    + inv("cd_ground_n", "cd_ground", 1.0, 2.0) + nand3("phi1", "bit_qb", "charge", "cd_charge_n")
-    + drive("cd_charge_n", "cd_charge", "cd_charge_b", 2.0, 4.0)
-    + nand2("phi2", "share_q", "share_n") + drive("share_n", "share_on", "share_on_b", 2.0, 4.0)
+    nand2("phi2", "share_q", "share_n") + drive("share_n", "share_on", "share_on_b", 2.0, 4.0)
     + nand2("phi2", "xfer_q", "transfer_n") + inv("transfer_n", "TRANSFER", 1.0, 2.0)
     + nand2("phi2", "rst_q", "reset_n") + inv("reset_n", "RESET", 1.0, 2.0)
     + nand2("phi1b", "xfer_q", "c2_bottom_ground", 1.68, 1.68),
 ]
+BRIDGED = ["discharge1", "discharge2", "discharge3", "charge1"]
 
 
-LOGIC_X, LOGIC_Y, LOGIC_COUNT = 85.0, [-58.0, -42.0, -26.0], 14
+# the logic sits right of the switch rows; each row's tracks lie between the switch channels that
+# run into the block, so the channels reach their drivers over the rows' devices
+LOGIC_X, LOGIC_Y, LOGIC_COUNT = 146.0, [23.99, 37.89, 6.91], [11, 10, 6]
 LOGIC_TRACKS = [
-    {"CLK": 0, "clock_b": 1, "clock": 3, "phi1raw": 0, "phi2raw": 0, "phi1b": 1, "phi1": 6, "phi2b": 2,
-     "phi2": 0, "gap1": 0, "phi1late": 8, "gap2": 2, "phi2late": 5, "discharge1": 2, "discharge2": 3,
-     "discharge3": 2, "discharged": 4, "charge1": 0, "charge": 7},
-    {"phi2": [0, 7], "phi2b": [1, 8], "phi1": [2, 7], "phi1b": [1, 8], "BIT": 2, "bit_s": 3, "bit_q": 4,
-     "bit_qb": 5, "share_q": 3, "late_s": 4, "share_late": 8, "share_late_b": 6, "track_n": 7, "TRACK": 4,
-     "TRACKB": 5, "SHARE": 1, "share_s": 6, "share_qb": 1, "XFER": 0, "xfer_s": 0, "xfer_q": 6,
-     "xfer_qb": 3, "RST": 0, "rst_s": 0, "rst_q": 3, "rst_qb": 2},
-    {"bit_q": 0, "charge": 0, "cd_charge": 0, "discharged": 1, "cd_ground": 1, "phi1": 2, "cd_charge_b": 2,
-     "c1_ground": 3, "c1_charge": 4, "c1_charge_b": 5, "bit_qb": 6, "phi2": 6, "rst_q": 6, "RESET": 6,
-     "c1_release": 7, "c1_charge_n": 7, "cd_release": 7, "cd_charge_n": 7, "share_n": 7, "transfer_n": 7,
-     "reset_n": 7, "c2_bottom_ground": 7, "c1_ground_n": 8, "cd_ground_n": 8, "share_q": 8, "share_on_b": 8,
-     "share_on": 9, "xfer_q": 10, "TRANSFER": 11, "phi1b": 12},
+    {"CLK": 0, "clock_b": 1, "clock": 5, "phi1raw": 0, "phi2raw": 0, "phi1b": 6, "phi1": 2, "phi2b": 1,
+     "phi2": 3, "gap1": 7, "phi1late": 4, "gap2": 1, "phi2late": 2, "discharged": 0, "charge": 4,
+     "bit_q": 0, "bit_qb": 5, "c1_release": 9, "cd_release": 7, "c1_charge_n": 5, "cd_charge_n": 6,
+     "c1_ground_n": 7, "cd_ground_n": 8, "c1_ground": 2, "cd_ground": 2, "c1_charge": 0, "c1_charge_b": 1,
+     "cd_charge": 0, "cd_charge_b": 1, **{net: "bridge" for net in BRIDGED}},
+    {"phi2": [0, 5], "phi2b": [1, 6], "phi1": [0, 5], "phi1b": [1, 6], "BIT": 1, "bit_s": 2, "bit_q": 7,
+     "bit_qb": 4, "share_q": 3, "late_s": 2, "share_late": 8, "share_late_b": 6, "track_n": 5, "TRACK": 2,
+     "TRACKB": 8, "SHARE": 1, "share_s": 7, "share_qb": 5, "XFER": 2, "xfer_s": 2, "xfer_q": 4,
+     "xfer_qb": 3, "RST": 2, "rst_s": 2, "rst_q": 9, "rst_qb": 0},
+    {"phi2": 0, "share_q": 1, "share_on": 1, "xfer_q": 1, "share_on_b": 2, "TRANSFER": 2, "rst_q": 2,
+     "share_n": 3, "transfer_n": 3, "reset_n": 3, "c2_bottom_ground": 3, "RESET": 4, "phi1b": 4},
 ]
-# met3 lines between the rows, each at its own x
-LOGIC_LINKS = {"phi2b": 86.145, "bit_q": 87.045, "discharged": 88.745, "phi1": 90.435, "charge": 94.415,
-               "bit_qb": 100.285, "phi2": 114.425, "share_q": 116.125, "xfer_q": 121.895, "rst_q": 126.075,
-               "phi1b": 129.455}
-TRACK_EXITS = {"TRACK": 131.0, "TRACKB": 131.9}
+# met3 lines between the rows, and the risers from the switch channels at the drivers, each at its own x
+LOGIC_LINKS = {"share_q": 147.945, "phi2b": 163.875, "phi2": 165.195, "bit_qb": 166.275, "bit_q": 167.565,
+               "xfer_q": 168.825, "rst_q": 170.045, "phi1": 170.985, "phi1b": 172.335}
+RISER_X = {"c1_charge": 149.635, "c1_charge_b": 150.935, "share_on": 152.125, "share_on_b": 153.425,
+           "c1_ground": 155.105, "TRANSFER": 156.355, "cd_ground": 157.695, "cd_charge": 158.765,
+           "RESET": 160.085, "cd_charge_b": 161.415, "c2_bottom_ground": 162.675, "VSS": 133.5, "VDD": 134.3}
+TRACK_EXITS = {"TRACK": 173.495, "TRACKB": 174.445}
 
 # long lines below the arrays
 VSS_TRUNK, VDD_TRUNK = (-6.5, -5.5), (-8.5, -7.5)
 LONG = {"TRANSFER": -10.5, "RESET": -11.3, "TRACK": -12.1, "TRACKB": -12.9}
-DAC_X, PLATES_X, HOLD_X, ARRAY_Y = 104.0, 150.0, 275.0, 4.0
-OTA_X, OTA_Y = 155.0, -20.0
+DAC_X, PLATES_X, HOLD_X, ARRAY_Y = 104.0, 220.0, 345.0, 4.0
+OTA_X, OTA_Y = 225.0, -20.0
 
 
 def track_y(row, net, index=0):
@@ -930,40 +946,42 @@ def build():
     top.place(part, HOLD_X, ARRAY_Y)
     hold = moved(local, HOLD_X, ARRAY_Y)
 
-    # switch rows, their risers ending on the logic tracks or the trunks
-    width = node_row(NODE_GATES["A"])[1]["width"][0]
-    riser_x = {net: SWITCH_X + width + 1.2 + 0.8 * k for k, net in enumerate(RISERS)}
-    bottom = {net: track_y(2, net)[0] for net in RISERS if net in LOGIC_TRACKS[2]}
-    bottom.update(VSS=sum(VSS_TRUNK) / 2, VDD=sum(VDD_TRUNK) / 2, VREF=VDD_TRUNK[0] - 1.5)
+    # switch rows; their risers run through the channels to the drivers, the trunks or the long lines
+    ends = {net: [track_y(row, net)[0]] for row in (0, 2) for net in RISER_X if net in LOGIC_TRACKS[row]
+            and LOGIC_TRACKS[row][net] != "bridge"}
+    ends.update(VSS=[sum(VSS_TRUNK) / 2], VDD=[sum(VDD_TRUNK) / 2])
+    for net in ("TRANSFER", "RESET"):
+        ends[net].append(LONG[net])
     lanes = {n: dac[t] for n, t in zip("ABC", ("c1top", "vdac", "cdtop"))}
     bottoms = {n: dac[t] for n, t in zip("ABC", ("c1bottom", "c2bottom", "cdbottom"))}
-    switches = dac_switches(top, lanes, bottoms, riser_x, bottom)
+    switches = dac_switches(top, lanes, bottoms, RISER_X, ends, VDD_TRUNK[0] - 1.5)
 
-    # phase logic rows and the met3 lines between them
+    # phase logic rows, the met3 lines between them, supply straps at their right ends
     inputs = {}
+    strap_x = {"VSS": LOGIC_X + 68.0, "VDD": LOGIC_X + 69.0}
     for index, cells in enumerate(LOGIC_ROWS):
         links = [(net, track_y(index, net)[1], x) for net, x in LOGIC_LINKS.items() if net in LOGIC_TRACKS[index]]
-        if index == 2:
-            links += [(net, track_y(2, net)[1], riser_x[net]) for net in bottom if net in LOGIC_TRACKS[2]]
+        if index != 1:
+            links += [(net, track_y(index, net)[1], x) for net, x in RISER_X.items() if net in LOGIC_TRACKS[index]]
         if index == 1:
             links += [(net, track_y(1, net)[1], x) for net, x in TRACK_EXITS.items()]
         links = [(net, track, x - LOGIC_X) for net, track, x in links]
-        part, info = logic_row(cells, LOGIC_TRACKS[index], LOGIC_COUNT, links)
+        part, info = logic_row(cells, LOGIC_TRACKS[index], LOGIC_COUNT[index], links)
         top.place(part, LOGIC_X, LOGIC_Y[index])
         for (net, track), xs in info["spans"].items():
             if net in ("CLK", "BIT", "SHARE", "XFER", "RST"):
                 inputs[net] = (LOGIC_X + min(xs), LOGIC_Y[index] + TRACK0 + track * TRACK_PITCH)
-        rail_vss, rail_vdd = LOGIC_Y[index], LOGIC_Y[index] + info["height"]
-        for y, x in ((rail_vss, LOGIC_X - 2.0), (rail_vdd, LOGIC_X - 1.0)):
-            top.rect("m1", x - 0.3, y - 0.24, LOGIC_X, y + 0.24)
-            top.via(x, y, "m1", "m3")
+        right = LOGIC_X + info["width"]
+        for y, net in ((LOGIC_Y[index], "VSS"), (LOGIC_Y[index] + info["height"], "VDD")):
+            top.rect("m1", right, y - 0.24, strap_x[net] + 0.3, y + 0.24)
+            top.via(strap_x[net], y, "m1", "m3")
     for net, x in LOGIC_LINKS.items():
         ys = [track_y(index, net)[0] for index in range(3) if net in LOGIC_TRACKS[index]]
         top.wire("m3", [(x, min(ys)), (x, max(ys))], 0.3)
-    for x, trunk, rail in ((LOGIC_X - 2.0, VSS_TRUNK, 0.0), (LOGIC_X - 1.0, VDD_TRUNK, None)):
-        low = LOGIC_Y[0] if rail is not None else LOGIC_Y[0] + info["height"]
-        top.wire("m3", [(x, low), (x, sum(trunk) / 2)], 0.3)
-        top.via(x, sum(trunk) / 2, "m3", "m4")
+    highest = max(LOGIC_Y)
+    for net, trunk in (("VSS", VSS_TRUNK), ("VDD", VDD_TRUNK)):
+        top.wire("m3", [(strap_x[net], highest + 12.0), (strap_x[net], sum(trunk) / 2)], 0.3)
+        top.via(strap_x[net], sum(trunk) / 2, "m3", "m4")
 
     # supply trunks under the arrays
     left, right = 0.0, HOLD_X + 52.0
@@ -971,13 +989,14 @@ def build():
     top.rect("m4", left, VDD_TRUNK[0], right, VDD_TRUNK[1])
     for x in (10.0, 50.0, 90.0):
         top.rect("m4", x, VSS_TRUNK[1], x + 1.0, -3.0)
-    for net in ("VSS", "VDD"):
-        top.via(riser_x[net], bottom[net], "m3", "m4")
+    for net, trunk in (("VSS", VSS_TRUNK), ("VDD", VDD_TRUNK)):
+        top.via(RISER_X[net], sum(trunk) / 2, "m3", "m4")
 
     # long lines: transfer and reset to the integrator switches, track and its complement to the hold
+    switch_x = PLATES_X + 88.0
     for net in ("TRANSFER", "RESET"):
-        top.via(riser_x[net], LONG[net], "m3", "m4")
-        top.wire("m4", [(riser_x[net], LONG[net]), (246.0, LONG[net])], 0.5)
+        top.via(RISER_X[net], LONG[net], "m3", "m4")
+        top.wire("m4", [(RISER_X[net], LONG[net]), (switch_x + 8.0, LONG[net])], 0.5)
     for net, x in TRACK_EXITS.items():
         y = track_y(1, net)[0]
         top.wire("m3", [(x, y), (x, LONG[net])], 0.3)
@@ -1002,7 +1021,7 @@ def build():
     sum_bus = plates["SUM"]
     x, y = switches["bottom"]["bus.SUM"]
     top.via(x, y, "m2", "m4")
-    top.wire("m4", [(x, y), (PLATES_X - 2.0, y), (PLATES_X - 2.0, sum_bus[1])], 0.5)
+    top.wire("m4", [(x, y), (x, -1.5), (PLATES_X - 2.0, -1.5), (PLATES_X - 2.0, sum_bus[1])], 0.5)
     top.via(PLATES_X - 2.0, sum_bus[1], "m3", "m4")
     x = amp["SUM.right"][0]
     top.wire("m3", [(x, sum_bus[1]), (x, amp["SUM"][1])], 0.3)
@@ -1015,7 +1034,7 @@ def build():
                        (None, "space", 0.4),
                        ("short", "nlvt", 2.0, 0.15, ["cltop", "RESET", "VINTFB", "RESET", "cltop"])],
                       {"VSS": 0.35, "SUM": 1.0, "VINTFB": 1.0, "cltop": 1.65})
-    x0 = 238.0
+    x0 = switch_x
     top.place(part, x0, y0)
     sw = moved(local, x0, y0)
     x, y = sw["bus.SUM"]
@@ -1045,9 +1064,9 @@ def build():
     # feedback plates to the transfer switch of the vdac node
     x, y = switches["B"]["bus.T.right"]
     top.via(x, y, "m2", "m4")
-    top.wire("m4", [(x, y), (x, 50.0), (PLATES_X - 1.5, 50.0)], 0.5)
-    top.via(PLATES_X - 1.5, 50.0, "m3", "m4")
-    top.wire("m3", [(PLATES_X - 1.5, 50.0), (PLATES_X, 50.0)], 0.5)
+    top.wire("m4", [(x, y), (x, 51.0), (PLATES_X - 1.5, 51.0)], 0.5)
+    top.via(PLATES_X - 1.5, 51.0, "m3", "m4")
+    top.wire("m3", [(PLATES_X - 1.5, 51.0), (PLATES_X, 51.0)], 0.5)
 
     # output hold: series resistor, switch and dummies, hold capacitor
     amp_vint = amp["VINT"]
@@ -1098,7 +1117,7 @@ def build():
         "VDD": ("m4", (right - 1.0, sum(VDD_TRUNK) / 2)), "VSS": ("m4", (right - 1.0, sum(VSS_TRUNK) / 2)),
         "VREF": ("m3", switches["VREF"]), "VCM": ("m3", amp["VCM"]), "IB": ("m1", amp["IB"]),
         "SUM": ("m3", (PLATES_X - 1.0, sum_bus[1])), "VINT": ("m4", amp_vint),
-        "VINTFB": ("m3", (PLATES_X - 0.5, 50.0)), "VOUT": ("m4", hold["VOUT"]),
+        "VINTFB": ("m3", (PLATES_X - 0.5, 51.0)), "VOUT": ("m4", hold["VOUT"]),
         "vdac": ("m3", lanes["B"]), "c1top": ("m3", lanes["A"]), "cdtop": ("m3", lanes["C"]),
     }
     for net, point in inputs.items():
