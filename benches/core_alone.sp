@@ -37,12 +37,27 @@ rdc vint sum 1g
 vprobe vintfb vint dc 0 ac 0
 iprobe 0 vint dc 0 ac 0
 
-* the phi1 latches are opaque while the clock is low, so their states are set here; gmin and source
-* stepping lose them on the extracted core, so a failed first solve goes to the transient operating point
-.option gminsteps=0 srcsteps=0
-.nodeset v(xcore.xdac.xfer_q)={vdd} v(xcore.xdac.xlatchxfer.s)={vdd} v(xcore.xdac.xfer_qb)=0
-.nodeset v(xcore.share_q)=0 v(xcore.xdac.xlatchshare.s)=0 v(xcore.xdac.share_qb)={vdd}
-.nodeset v(xcore.xdac.rst_q)=0 v(xcore.xdac.xlatchrst.s)=0 v(xcore.xdac.rst_qb)={vdd}
+* every logic node at its level for the clock held low with xfer latched high, so that the solver
+* starts inside the latches' own states; from a partial guess it falls back on stepping, which
+* loses them on the extracted core
+.nodeset v(xcore.xdac.clock_b)={vdd} v(xcore.xdac.clock)=0 v(xcore.xdac.phi1raw)=0 v(xcore.xdac.phi1b)={vdd}
+.nodeset v(xcore.xdac.phi1)=0 v(xcore.xdac.gap1)={vdd} v(xcore.xdac.phi1late)=0 v(xcore.xdac.phi2raw)={vdd}
+.nodeset v(xcore.phi2b)=0 v(xcore.phi2)={vdd} v(xcore.xdac.gap2)=0 v(xcore.xdac.phi2late)={vdd}
+.nodeset v(xcore.xdac.discharge1)={vdd} v(xcore.xdac.discharge2)=0 v(xcore.xdac.discharge3)={vdd}
+.nodeset v(xcore.xdac.discharged)=0 v(xcore.xdac.charge1)={vdd} v(xcore.xdac.charge)=0
+.nodeset v(xcore.xdac.bit_q)=0 v(xcore.xdac.bit_qb)={vdd} v(xcore.xdac.xlatchbit.s)=0
+.nodeset v(xcore.share_q)=0 v(xcore.xdac.share_qb)={vdd} v(xcore.xdac.xlatchshare.s)=0
+.nodeset v(xcore.xdac.xfer_q)={vdd} v(xcore.xdac.xfer_qb)=0 v(xcore.xdac.xlatchxfer.s)={vdd}
+.nodeset v(xcore.xdac.rst_q)=0 v(xcore.xdac.rst_qb)={vdd} v(xcore.xdac.xlatchrst.s)=0
+.nodeset v(xcore.xdac.c1_release)={vdd} v(xcore.xdac.c1_ground_n)={vdd} v(xcore.xdac.c1_ground)=0
+.nodeset v(xcore.xdac.c1_charge_n)={vdd} v(xcore.xdac.c1_charge)=0 v(xcore.xdac.c1_charge_b)={vdd}
+.nodeset v(xcore.xdac.cd_release)={vdd} v(xcore.xdac.cd_ground_n)={vdd} v(xcore.xdac.cd_ground)=0
+.nodeset v(xcore.xdac.cd_charge_n)={vdd} v(xcore.xdac.cd_charge)=0 v(xcore.xdac.cd_charge_b)={vdd}
+.nodeset v(xcore.xdac.share_n)={vdd} v(xcore.xdac.share_on)=0 v(xcore.xdac.share_on_b)={vdd}
+.nodeset v(xcore.xdac.transfer_n)=0 v(xcore.transfer)={vdd} v(xcore.xdac.reset_n)={vdd} v(xcore.reset)=0
+.nodeset v(xcore.xdac.c2_bottom_ground)=0
+.nodeset v(xcore.xhold.xlate.s)=0 v(xcore.xhold.share_late_b)={vdd} v(xcore.xhold.share_late)=0
+.nodeset v(xcore.xhold.track_n)={vdd} v(xcore.xhold.track)=0 v(xcore.xhold.trackb)={vdd}
 .nodeset v(vint)=0.3 v(sum)=0.3
 
 .control
