@@ -957,7 +957,7 @@ def build():
     switches = dac_switches(top, lanes, bottoms, RISER_X, ends, VDD_TRUNK[0] - 1.5)
 
     # phase logic rows, the met3 lines between them, supply straps at their right ends
-    inputs = {}
+    inputs, rails = {}, []
     strap_x = {"VSS": LOGIC_X + 68.0, "VDD": LOGIC_X + 69.0}
     for index, cells in enumerate(LOGIC_ROWS):
         links = [(net, track_y(index, net)[1], x) for net, x in LOGIC_LINKS.items() if net in LOGIC_TRACKS[index]]
@@ -975,12 +975,12 @@ def build():
         for y, net in ((LOGIC_Y[index], "VSS"), (LOGIC_Y[index] + info["height"], "VDD")):
             top.rect("m1", right, y - 0.24, strap_x[net] + 0.3, y + 0.24)
             top.via(strap_x[net], y, "m1", "m3")
+            rails.append(y)
     for net, x in LOGIC_LINKS.items():
         ys = [track_y(index, net)[0] for index in range(3) if net in LOGIC_TRACKS[index]]
         top.wire("m3", [(x, min(ys)), (x, max(ys))], 0.3)
-    highest = max(LOGIC_Y)
     for net, trunk in (("VSS", VSS_TRUNK), ("VDD", VDD_TRUNK)):
-        top.wire("m3", [(strap_x[net], highest + 12.0), (strap_x[net], sum(trunk) / 2)], 0.3)
+        top.wire("m3", [(strap_x[net], max(rails)), (strap_x[net], sum(trunk) / 2)], 0.3)
         top.via(strap_x[net], sum(trunk) / 2, "m3", "m4")
 
     # supply trunks under the arrays
@@ -1034,9 +1034,8 @@ def build():
                        (None, "space", 0.4),
                        ("short", "nlvt", 2.0, 0.15, ["cltop", "RESET", "VINTFB", "RESET", "cltop"])],
                       {"VSS": 0.35, "SUM": 1.0, "VINTFB": 1.0, "cltop": 1.65})
-    x0 = switch_x
-    top.place(part, x0, y0)
-    sw = moved(local, x0, y0)
+    top.place(part, switch_x, y0)
+    sw = moved(local, switch_x, y0)
     x, y = sw["bus.SUM"]
     top.wire("m3", [(PLATES_X - 2.0, sum_bus[1]), (x, sum_bus[1])], 0.5)
     top.via(x, y, "m2", "m3")
@@ -1053,7 +1052,7 @@ def build():
     top.via(x, y, "m1", "m3")
     top.wire("m3", [(x, y), (x, sum(VSS_TRUNK) / 2)], 0.3)
     top.via(x, sum(VSS_TRUNK) / 2, "m3", "m4")
-    for device, net, dx in (("sum", "TRANSFER", 0.0), ("short", "RESET", 0.0)):
+    for device, net in (("sum", "TRANSFER"), ("short", "RESET")):
         pads = [sw[f"{device}.g0"], sw[f"{device}.g1"]]
         top.wire("m1", pads, 0.26)
         x, y = pads[0]
@@ -1103,7 +1102,7 @@ def build():
         top.wire("m3", [(x, y), (x, sum(trunk) / 2)], 0.3)
         top.via(x, sum(trunk) / 2, "m3", "m4")
     for devices, net in ((("holdn", "dummyp"), "TRACK"), (("dummyn", "holdp"), "TRACKB")):
-        for k, device in enumerate(devices):
+        for device in devices:
             x, y = hs[f"{device}.g0"]
             top.via(x, y, "m1", "m3")
             top.wire("m3", [(x, y), (x, LONG[net])], 0.3)
