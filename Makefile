@@ -12,7 +12,7 @@ PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-us
 
 .PHONY: all python test typical crossed signoff clean
 
-all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice
+all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice layout
 
 build/rtl/sequencer_cosim.vvp: $(RTL) rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
@@ -40,7 +40,7 @@ crossed: all python
 	for corner in $(CROSSED); do signoff sim benches/crossed.toml $(BENCH) --corner $$corner --samples 0 || exit 1; done
 
 signoff: all python
-	signoff run signoff/shodac.toml
+	for config in signoff/shodac.toml signoff/core.toml; do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec
@@ -48,7 +48,7 @@ clean:
 # core layout: the gdstk script writes the GDS, KLayout draws the picture in doc/
 .PHONY: layout layout-png
 
-layout:
+layout: python
 	mkdir -p build/layout
 	$(PYTHON) layout/core.py build/layout/core.gds
 
