@@ -47,17 +47,13 @@ xfirst request on vdd vss dac_inv wn={wn/2} wp={wp/2}
 xsecond on onb vdd vss dac_inv wn={wn} wp={wp}
 .ends dac_drive
 
-* lvt pair for 0 to 1.0 v at ss_m40C_1v62, 10/30 keeps 1.08 ms over the range
-.subckt dac_tg a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* switch for 0 to 1.0 v at ss_m40C_1v62, 10/30 keeps 0.99 ms over the range
+* the pfet well sits on vref, which takes the body effect off the pfet where the nfet fades
+* the nfet is not lvt, because an lvt device leaks nanoamps at 85 c once the node nears 0 v
+.subckt dac_tg a b on onb well vss wn=10 wp=30
+xn a on b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp a onb b well sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dac_tg
-
-* half of dac_tg with drain and source on the node, to take back the share switch charge
-.subckt dac_tg_dummy a on onb vdd vss
-xn a on a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp a onb a vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58
-.ends dac_tg_dummy
 
 .subckt dac VDD VSS CLK BIT SHARE XFER RST VREF VINTFB SUM TRANSFER RESET TRACK TRACKB
 
@@ -104,7 +100,7 @@ xc1ground phi1 c1_release c1_ground_n VDD VSS dac_nand2
 * drives one 6 um ground switch
 xc1groundbuf c1_ground_n c1_ground VDD VSS dac_inv wn=1 wp=2
 xc1charge phi1 bit_q charge c1_charge_n VDD VSS dac_nand3
-* about 120 ff of reference gate, edges near 0.2 ns
+* about 75 ff of reference gate, edges near 0.2 ns
 xc1chargedrive c1_charge_n c1_charge c1_charge_b VDD VSS dac_drive wn=2 wp=4
 xcdhold bit_qb discharged cd_release VDD VSS dac_nand2
 xcdground phi1 cd_release cd_ground_n VDD VSS dac_nand2
@@ -114,7 +110,7 @@ xcdchargedrive cd_charge_n cd_charge cd_charge_b VDD VSS dac_drive wn=2 wp=4
 
 * phi2 gates
 xshare phi2 share_q share_n VDD VSS dac_nand2
-* share switch and both dummies, about 120 ff on each side
+* share switch gates, about 15 ff and 90 ff
 xsharedrive share_n share_on share_on_b VDD VSS dac_drive wn=2 wp=4
 xtransfer phi2 xfer_q transfer_n VDD VSS dac_nand2
 * four nfet gates, 13 um in all
@@ -146,27 +142,33 @@ cc1bottom c1bottom VSS 20f
 cc2bottom c2bottom VSS 20f
 ccdbottom cdbottom VSS 20f
 
+* sharing nodes
+* no dummies on the share switch: it draws its channel charge from both nodes as it closes and returns
+* half to each as it opens, so equal nodes keep nothing on c2 that depends on the shared voltage.
+* vdac bends with the node capacitance instead, as n+ junctions lose capacitance with voltage and the
+* p+ junctions on vref gain it; these nfet widths hold each node within about 0.7 ff from 0 v to vref/2,
+* where the bit weights form
+
 * c1 node
 * 6 um nfet discharges 1.16 pf with 0.15 ns at ss_m40C_1v62
 xc1groundsw c1top c1_ground VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xc1chargesw VREF c1top c1_charge c1_charge_b VDD VSS dac_tg
-xsharesw c1top vdac share_on share_on_b VDD VSS dac_tg
-xc1dummy c1top share_on_b share_on VDD VSS dac_tg_dummy
-xc1transferoff c1top VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the pfet alone finishes the charge to vref: 24 um brings c1 within 0.03% in phi1c at ss_m40C_1v62
+* and leaves less channel charge on c1 as it opens; the 5 um nfet only speeds the start
+xc1chargesw VREF c1top c1_charge c1_charge_b VREF VSS dac_tg wn=5 wp=24
+xsharesw c1top vdac share_on share_on_b VREF VSS dac_tg
+xc1transferoff c1top VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * c2 node
 xc2groundsw vdac RESET VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xc2chargeoff VREF vdac VSS VDD VDD VSS dac_tg
-xc2dummy vdac share_on_b share_on VDD VSS dac_tg_dummy
-* the transfer ends near vint, where an nfet alone conducts; 5 um settles c2 in 0.3 ns and injects little into vint
-xc2transfersw vdac TRANSFER VINTFB VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xc2chargeoff VREF vdac VSS VDD VREF VSS dac_tg wn=5 wp=24
+* the transfer ends near vint, where an nfet alone conducts; 3 um settles c2 in 0.7 ns at ss_m40C_1v62
+xc2transfersw vdac TRANSFER VINTFB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cd node
 xcdgroundsw cdtop cd_ground VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcdchargesw VREF cdtop cd_charge cd_charge_b VDD VSS dac_tg
-xcdshareoff cdtop VSS VSS VDD VDD VSS dac_tg
-xcddummy cdtop VSS VDD VDD VSS dac_tg_dummy
-xcdtransferoff cdtop VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcdchargesw VREF cdtop cd_charge cd_charge_b VREF VSS dac_tg wn=5 wp=24
+xcdshareoff cdtop VSS VSS VDD VREF VSS dac_tg
+xcdtransferoff cdtop VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * equal wiring on the three sharing nodes
 cwire_c1 c1top VSS 5f

@@ -1,7 +1,15 @@
 from . import bench, linearity, modulator, trim
 
-VDAC = "xdut.xcore.xdac.vdac"
+VDAC = "xcore.xdac.vdac"
+SHARE = "share"
 READ_AFTER_CLOCK11_NS = 8.0
+OFFSET_CODE = 16
+OFFSET_BITS = 5
+TRIM_BITS = 4
+
+# gate of the 40 um x 1 um lvt input pfet of vtoi, and the wire to it
+VTOI_INPUT_FF = 60.0
+VOUT_WIRE_FF = 25.0
 
 
 def read_time(update):
@@ -9,19 +17,131 @@ def read_time(update):
     return bench.update_start(update) + 10 * bench.CLOCK_NS + READ_AFTER_CLOCK11_NS
 
 
+def static_pins(name, code, bits):
+    lines = []
+    for bit in range(bits):
+        level = (code >> bit) & 1
+        lines.append(f"v{name}{bit} {name}{bit}_source 0 {{{level}*vdd}}")
+        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} 1k")
+    return "\n".join(lines)
+
+
+def supplies_and_bias(trim_code):
+    return f"""vsupply vdd 0 {{vdd}}
+iref_source vdd iref 5u
+riref_shunt vdd iref 10meg
+
+{static_pins("trim", trim_code, TRIM_BITS)}
+{static_pins("offset", OFFSET_CODE, OFFSET_BITS)}
+
+xbias vdd 0 iref {" ".join(f"trim{bit}" for bit in range(TRIM_BITS))} {" ".join(f"offset{bit}" for bit in range(OFFSET_BITS))} vrefraw vcm fb sense ibref ibint ibvtoi vref bias
+xrefbuf vdd 0 vrefraw vref vref ibref refbuf
+
+* what vtoi would hang on the bias outputs: the sense resistor and its bias diode
+rsense sense 0 5
+rvtoi_bias vdd ibvtoi 100k"""
+
+
+def settled_vref(corner, trim_code):
+    """VREF at the corner with the average load of the dac, from an operating point of the
+    bias cell and the reference buffer."""
+    text = f"""reference at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+
+{supplies_and_bias(trim_code)}
+
+* the dac charges one sharing node to vref every clock
+rdac vref 0 {{1/((4*sw_cap_mim_ca*11.18*11.18 + 50f)*48e6)}}
+
+.control
+set num_threads=1
+op
+let vref_settled = v(vref)
+print vref_settled
+.endc
+.end
+"""
+    (value,) = bench.need(bench.run(corner, "reference", text), "vref_settled")
+    return value
+
+
+def deck(corner, title, schedule, samples):
+    """Bias cell, reference buffer, core and sequencer, with vdac read at `samples` (name, at_ns)."""
+    trim_code = trim.DEFAULT_CODE
+    settled = modulator.settled_vint(schedule[0][1], trim_code)
+    vref = settled_vref(corner, trim_code)
+    code_resistors = "\n".join(f"rcode{bit} code{bit}_source code{bit} 1k" for bit in range(bench.CODE_BITS))
+    codes = " ".join(f"code{bit}" for bit in range(bench.CODE_BITS))
+    measures = "\n".join(f"meas tran {name} find v({VDAC}) at={at:.4f}n" for name, at in samples)
+    prints = " ".join([name for name, _ in samples] + ["sequencer_swing"])
+    stop_ns = samples[-1][1] + 1.0
+    return f"""{title}
+.include {corner.header}
+.include {corner.netlist}
+.include {bench.sequencer_view(corner)}
+
+{supplies_and_bias(trim_code)}
+
+* 48 MHz, first rising edge at 10.4 ns
+vclock clock_source 0 pulse(0 {{vdd}} 10.4167n 200p 200p 10.2167n 20.8333n)
+rclock clock_source clk 50
+
+* reset ends between the first rising and falling edges, so the first falling edge latches the code
+vreset reset_source 0 pwl(0 0 15n 0 15.2n {{vdd}})
+rreset reset_source resetn 1k
+
+{bench.code_sources(schedule)}
+{code_resistors}
+
+xcore vdd 0 clk bit share xfer rst vref vcm vint vint sum vout ibint core
+xsequencer vdd 0 clk resetn {codes} bit share xfer rst sequencer
+
+* vout drives only the vtoi input pair
+cvout vout 0 {VTOI_INPUT_FF + VOUT_WIRE_FF:g}f
+
+* estimated wiring between the blocks, as in the whole modulator
+cwire_vref vref 0 60f
+cwire_vcm vcm 0 25f
+cwire_sense sense 0 15f
+cwire_fb fb 0 10f
+cwire_enable0 bit 0 10f
+cwire_enable1 share 0 10f
+cwire_enable2 xfer 0 10f
+cwire_enable3 rst 0 10f
+
+.ic v(vint)={settled:.5f} v(vout)={settled:.5f} v(sum)={modulator.VCM_NOMINAL} v(vref)={vref:.5f}
+* keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
+.option xtrtol=7
+* sub-LSB readings need a tighter tolerance than the default
+.option reltol=1e-4
+
+.control
+set num_threads=1
+save v({VDAC}) v({SHARE})
+tran 1n {stop_ns:.3f}n
+{measures}
+meas tran sequencer_swing pp v({SHARE})
+print {prints}
+.endc
+.end
+"""
+
+
 def measure(corner):
     # the first update after reset only settles the reference and is not read
-    codes = [0, 0] + [1 << bit for bit in range(10)]
+    codes = [0, 0] + [1 << bit for bit in range(bench.CODE_BITS)]
     schedule = [(0.0, codes[0])]
     samples = []
     for update, code in enumerate(codes):
         if update:
             schedule.append((bench.latch(update) - bench.UPDATE_NS / 2, code))
             samples.append((f"vdac{update}", read_time(update)))
-    text = modulator.deck(corner, f"one-hot codes at {corner.name}", trim_code=trim.DEFAULT_CODE,
-                          schedule=schedule, pa="1.0", stop_ns=samples[-1][1] + 1, windows=[],
-                          at_trim_point=False, samples=samples, node=VDAC, reltol=1e-4)
-    readings = bench.need(modulator.simulate(corner, "onehot", text), *[name for name, _ in samples])
+
+    text = deck(corner, f"dac one-hot codes at {corner.name}", schedule, samples)
+    figures = bench.run(corner, "onehot", text)
+    bench.sequencer_moved(figures, corner.vdd)
+    readings = bench.need(figures, *[name for name, _ in samples])
 
     weights = linearity.bit_weights(readings[0], readings[1:])
     dnl = linearity.dnl_lsb(weights)
