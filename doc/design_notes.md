@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut of the modulator was built at typical, with its cause and the fix. Figures are from schematic simulations in ngspice.
+Each entry is a failure met while the modulator was built, with its cause and the fix. Figures are from schematic simulations in ngspice unless an entry says extracted.
 
 ## Sequencer in d_cosim
 
@@ -81,3 +81,27 @@ With the switch alone between VINT and CH, the integrator OTA saw 4 pF when the 
 ## Start-up
 
 The first start-up run from zero supply never drew any output current. The cascode gate of the reference diode comes from a mirror of the reference itself, so with no current anywhere the cascode stayed off and the IREF pin rose to 50 V in the bench. Every earlier bench had found the working state through its operating point. A diode-connected nfet from IREF to the cascode gate now lifts it until the reference conducts, and is reverse biased by about 0.3 V afterwards. The bias network then settles with time constants near 1 us (VCM and VREFRAW through their decoupling), so RESETN must stay low for 5 us after the supply has risen.
+
+## Share switch without dummies
+
+With mismatch off the dnl bench gave 0.49 LSB at typical. Above about 0.5 V the channel of the share switch's dummy pfet added about 45 fF to each sharing node while it was on, which bent vdac. A share switch between two equal nodes draws its channel charge from both as it closes and returns half to each as it opens, so the dummies were removed. Without them the fast corner read 1.66 LSB, because lvt nfets leak several nanoamps at 85 C once a node nears 0 V, so every nfet on the sharing nodes is now a regular-Vt device. That halved the switch conductance near 0.75 V at ss_m40C_1v62 (514 uS), and the pfets of the switches now sit in an n-well on VREF, which removes their body effect and restores 991 uS.
+
+The n+ junctions on each node lose about 3 fF from 0 V to VREF/2, and each femtofarad there costs about 0.24 LSB at the MSB. A 5 um charge nfet and a 3 um transfer nfet keep each node within 0.7 fF. A 20 um charge pfet left C1 0.096 % short at ss_m40C_1v62 and a 30 um one raised the gain by 1.1 %, so 24 um was chosen. The systematic DNL is now 0.054, 0.084 and 0.078 LSB at tt, ss and ff.
+
+The dnl bench read 0.096 LSB at ss_m40C_1v62 while VREF was still settling from its nominal `.ic`, because the switch wells on VREF couple its movement into the nodes. The bench now starts VREF from an operating point of the bias cell and buffer under the DAC's average load. Every looser simulator setting that was tried moved the readings by more than 0.02 LSB (reltol 2e-4, trtol 15, bypass, chgtol), so the bench keeps reltol 1e-4.
+
+## V-to-I amplifier
+
+The first cut's amplifier offset was 2.99 mV at one sigma, because a 40 um2 lvt pfet pair alone gives 2.4 mV (10.9 mV um) and the 16 um2 mirror added as much again. A 480 um2 pair with a 48 um2 mirror still gave 1.02 mV, since the mirror's gm was 0.62 of the pair's. The pair is now 640 um2 a device and the mirror 72 um2 with l = 6 um, on a 25 uA tail, for 0.76 mV over 20 samples. The larger devices put the mirror pole near 17 to 30 MHz and cut the full-scale margin to 50 degrees at ff_085C_1v98, which a 0.54 pF Miller capacitor with a 10 kohm nulling resistor restored to 73 degrees.
+
+The larger pair puts about 0.9 pF on FB. Fast steps of SENSE reach FB through the 2 pF bypass of R_ls, divided by that capacitance, and the rest follows through R_ls with a 170 ns tail, so a full-scale code step overshot by 1.3 mA and dipped 2 mA below its level at the next update. A larger bypass made the tail slower and broke settling. The same network, with no current in it, now sits in front of the reference input, so both inputs see the same division and the step is monotonic.
+
+Hand mismatch runs without the kit's spinit drew different samples and read optimistic offsets. The kit's spinit must be copied as `.spiceinit` for such runs.
+
+## Drawn core
+
+The first array had the top-plate stubs of one column cross between rows and short C1 to Cd, and the met3 via pads were wider than the 0.4 um lanes. Each row's straps are offset by 0.75 um, and the lanes and their shields are 0.5 um wide. vdac came out 1.6 fF above the other two sharing nodes because only its row had no share-switch half and carried a jumper. The share switch and its off twin are now split half per row, and a table of lane trims leaves 0.007 fF between the three nodes (extracted).
+
+A via stack on a well tie touched the VOUT bus and shorted it to VDD, which LVS found. The tie now has its own bus height.
+
+Logic laid out in tall rows 40 to 60 um from the switches left C1 7 % short of VREF at the end of phi1 at ss_m40C_1v62, extracted, because the wiring slowed the discharge and charge delay chain. Moving the logic beside the switch rows brought this to 2.1 %.
