@@ -667,12 +667,13 @@ def logic_row(cells, tracks, count, links=()):
 
 # dac switch rows; every sharing node carries the same set, absent switches held off
 def node_row(gates, half_only=False):
-    """One sharing node's switches: transfer, ground, share dummy, reference gate and half of
-    a share switch, whose far side "X" is the partner node (or VSS for the off twin).
+    """One sharing node's switches: transfer, ground, reference gate and half of a share switch,
+    whose far side "X" is the partner node (or VSS for the off twin). The pfet well is on VREF.
 
     With `half_only` the row holds just the half switch, for the off twin's second half."""
-    lvt_n = dict(kind="nlvt", w=2.5, l=0.15)
-    lvt_p = dict(kind="plvt", w=3.75, l=0.35)
+    n_share = dict(kind="n", w=2.5, l=0.15)
+    p_share = dict(kind="plvt", w=3.75, l=0.35)
+    p_charge = dict(kind="plvt", w=3.0, l=0.35)
 
     def device(name, spec, nets):
         return (name, spec["kind"], spec["w"], spec["l"], nets)
@@ -681,23 +682,20 @@ def node_row(gates, half_only=False):
         return ([a, gate, b, gate] * count)[:2 * count] + [a if count % 2 == 0 else b]
 
     space = (None, "space", 0.4)
-    items = [("tie", "ptap", 0.5, 2.5, "VSS"), space]
+    left = [device("transfer", dict(kind="n", w=3.0, l=0.15), fingers("T", gates.get("transfer"), "N", 1)), space,
+            device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates.get("ground"), "N", 2)), space,
+            device("charge_n", n_share, fingers("V", gates.get("charge_n"), "N", 2)), space]
+    if half_only:
+        left = [(None, "space", sum(item[2] if item[1] == "space" else mos(*item[1:])[1]["size"][0]
+                                    for item in left))]
+    items = [("tie", "ptap", 0.5, 2.5, "VSS"), space] + left
+    items += [device("share_n", n_share, fingers("N", gates["share_n"], "X", 2)), (None, "space", 1.0),
+              ("well0", "ntap", 0.5, 3.75, "V"), space,
+              device("share_p", p_share, fingers("N", gates["share_p"], "X", 4)), space]
     if not half_only:
-        items += [device("transfer", lvt_n, fingers("T", gates["transfer"], "N", 2)), space,
-                  device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates["ground"], "N", 2)), space,
-                  device("dummy_n", lvt_n, fingers("N", gates["dummy_n"], "N", 2)), space,
-                  device("charge_n1", lvt_n, fingers("V", gates["charge_n"], "N", 2)), space,
-                  device("charge_n2", lvt_n, fingers("N", gates["charge_n"], "V", 2)), space]
-    else:
-        items += [(None, "space", 5 * (1.17 + 0.4))]
-    items += [device("share_n", lvt_n, fingers("N", gates["share_n"], "X", 2)), (None, "space", 1.0),
-              ("well0", "ntap", 0.5, 3.75, "VDD"), space,
-              device("share_p", lvt_p, fingers("N", gates["share_p"], "X", 4)), space]
-    if not half_only:
-        items += [device("charge_p1", lvt_p, fingers("V", gates["charge_p"], "N", 4)), space,
-                  device("charge_p2", lvt_p, fingers("N", gates["charge_p"], "V", 4)), space,
-                  device("dummy_p", lvt_p, fingers("N", gates["dummy_p"], "N", 4)), space,
-                  ("well", "ntap", 0.5, 3.75, "VDD")]
+        items += [device("charge_p1", p_charge, fingers("V", gates["charge_p"], "N", 4)), space,
+                  device("charge_p2", p_charge, fingers("N", gates["charge_p"], "V", 4)), space,
+                  ("well", "ntap", 0.5, 3.75, "V")]
     return row(items, {"VSS": 0.45, "V": 0.45, "N": 1.25, "T": 2.05, "X": 2.05})
 
 
@@ -731,12 +729,12 @@ def channel(top, pins, devices, y0, tracks, risers, ties):
 
 
 NODE_GATES = {
-    "A": dict(transfer="VSS", ground="c1_ground", dummy_n="share_on_b", charge_n="c1_charge",
-              charge_p="c1_charge_b", dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
-    "B": dict(transfer="TRANSFER", ground="RESET", dummy_n="share_on_b", charge_n="VSS", charge_p="VDD",
-              dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
-    "C": dict(transfer="VSS", ground="cd_ground", dummy_n="VSS", charge_n="cd_charge", charge_p="cd_charge_b",
-              dummy_p="VDD", share_n="VSS", share_p="VDD"),
+    "A": dict(transfer="VSS", ground="c1_ground", charge_n="c1_charge", charge_p="c1_charge_b",
+              share_n="share_on", share_p="share_on_b"),
+    "B": dict(transfer="TRANSFER", ground="RESET", charge_n="VSS", charge_p="VDD",
+              share_n="share_on", share_p="share_on_b"),
+    "C": dict(transfer="VSS", ground="cd_ground", charge_n="cd_charge", charge_p="cd_charge_b",
+              share_n="VSS", share_p="VDD"),
     "D": dict(share_n="VSS", share_p="VDD"),
 }
 NODE_TRACKS = {
@@ -765,9 +763,9 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
         p = moved(local, SWITCH_X, y0)
         pins[node] = p
         devices = {name: gates[name.rstrip("12")] for name in
-                   ("transfer", "ground", "dummy_n", "charge_n1", "charge_n2", "charge_p1", "charge_p2",
-                    "dummy_p", "share_n", "share_p") if f"{name}.g0" in p}
-        ties = [("tie.sd0", "VSS"), ("well0.sd0", "VDD")] + ([("well.sd0", "VDD")] if node != "D" else [])
+                   ("transfer", "ground", "charge_n", "charge_p1", "charge_p2", "share_n", "share_p")
+                   if f"{name}.g0" in p}
+        ties = [("tie.sd0", "VSS")]
         channel(top, p, devices, y0, NODE_TRACKS[node], riser_x, ties)
 
     # each node reaches the far half of its share switch through one jumper
@@ -788,11 +786,14 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
         top.wire("m2", [(pins[node]["tie.sd0"][0], y), (x, y)], 0.32)
         top.via(pins[node]["tie.sd0"][0], y, "m1", "m2")
 
-    # reference on one riser through the three rows
+    # reference and the pfet wells on one riser through the rows
     vref_x = (pins["A"]["charge_p1.sd4"][0] + pins["A"]["charge_p2.sd0"][0]) / 2
     for node in "ABC":
         top.via(vref_x, pins[node]["bus.V"][1], "m2", "m3")
     top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, vref_bottom)], 0.3)
+    x, y = pins["D"]["bus.V"]
+    top.wire("m2", [(x, y), (vref_x, y)], 0.32)
+    top.via(vref_x, y, "m2", "m3")
     pins["VREF"] = (vref_x, vref_bottom)
 
     # sharing lanes into the rows, and the tuning stubs that even out their lengths
@@ -1062,6 +1063,8 @@ def build():
 
     # feedback plates to the transfer switch of the vdac node
     x, y = switches["B"]["bus.T.right"]
+    top.wire("m2", [(x, y), (switches["B"]["ground.sd1"][0], y)], 0.32)
+    x = switches["B"]["ground.sd1"][0]
     top.via(x, y, "m2", "m4")
     top.wire("m4", [(x, y), (x, 51.0), (PLATES_X - 1.5, 51.0)], 0.5)
     top.via(PLATES_X - 1.5, 51.0, "m3", "m4")
