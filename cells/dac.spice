@@ -65,20 +65,22 @@ xphi1b phi1raw phi1b VDD VSS dac_inv wn=0.84 wp=1.68
 xphi1 phi1b phi1 VDD VSS dac_inv wn=1.68 wp=3.36
 xphi2b phi2raw phi2b VDD VSS dac_inv wn=0.84 wp=1.68
 xphi2 phi2b phi2 VDD VSS dac_inv wn=1.68 wp=3.36
-* long-channel pair sets the gap, 0.9 ns at typical and 0.66 ns at ff_085C_1v98
-xgap1a phi1 gap1 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
-xgap1b gap1 phi1late VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
-xgap2a phi2 gap2 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
-xgap2b gap2 phi2late VDD VSS dac_inv wn=0.42 wp=0.42 l=0.8
+* delays below are set on the extracted core; the schematic has no wiring and gives about half of them
+* long-channel pair sets the gap, 0.77 ns at typical and 0.56 ns at ff_085C_1v98
+xgap1a phi1 gap1 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.4
+xgap1b gap1 phi1late VDD VSS dac_inv wn=0.42 wp=0.42 l=0.4
+xgap2a phi2 gap2 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.4
+xgap2b gap2 phi2late VDD VSS dac_inv wn=0.42 wp=0.42 l=0.4
 
 * discharge window
-* long-channel stages give 2.0 ns of phi1d at typical, 1.6 ns (11 tau) at ff_085C_1v98
+* long-channel stages give 1.9 ns of phi1d at typical, 1.4 ns (10.5 tau) at ff_085C_1v98, and leave
+* phi1c 6.1 ns at ss_m40C_1v62 to charge c1 within 0.1%
 xdischarge1 phi1 discharge1 VDD VSS dac_inv wn=0.42 wp=0.42 l=1
-xdischarge2 discharge1 discharge2 VDD VSS dac_inv wn=0.42 wp=0.42 l=1
-xdischarge3 discharge2 discharge3 VDD VSS dac_inv wn=0.42 wp=0.42 l=1.7
+xdischarge2 discharge1 discharge2 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.85
+xdischarge3 discharge2 discharge3 VDD VSS dac_inv wn=0.42 wp=0.42 l=1
 xdischarge4 discharge3 discharged VDD VSS dac_inv
 * 0.2 ns between the ground release and the reference gate
-xcharge1 discharged charge1 VDD VSS dac_inv wn=0.42 wp=0.42 l=1
+xcharge1 discharged charge1 VDD VSS dac_inv wn=0.42 wp=0.42 l=0.5
 xcharge2 charge1 charge VDD VSS dac_inv
 
 * enable latches

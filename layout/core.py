@@ -871,15 +871,15 @@ LOGIC_ROWS = [
     + nand3("phi1", "bit_q", "charge", "c1_charge_n") + nand3("phi1", "bit_qb", "charge", "cd_charge_n")
     + nand2("bit_q", "discharged", "c1_release") + nand2("bit_qb", "discharged", "cd_release")
     # charge and discharge chains running leftward, stages bridged
-    + inv("charge1", "charge") + inv("discharged", "charge1", 0.42, 0.42, 1.0)
-    + inv("discharge3", "discharged") + inv("discharge2", "discharge3", 0.42, 0.42, 1.7)
-    + inv("discharge1", "discharge2", 0.42, 0.42, 1.0) + inv("phi1", "discharge1", 0.42, 0.42, 1.0)
+    + inv("charge1", "charge") + inv("discharged", "charge1", 0.42, 0.42, 0.5)
+    + inv("discharge3", "discharged") + inv("discharge2", "discharge3", 0.42, 0.42, 1.0)
+    + inv("discharge1", "discharge2", 0.42, 0.42, 0.85) + inv("phi1", "discharge1", 0.42, 0.42, 1.0)
     # the ring of the non-overlap generator, in zigzag so that no link spans more than one gate
-    + nor2("clock", "phi1late", "phi2raw") + inv("gap1", "phi1late", 0.42, 0.42, 0.8)
-    + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi1", "gap1", 0.42, 0.42, 0.8)
+    + nor2("clock", "phi1late", "phi2raw") + inv("gap1", "phi1late", 0.42, 0.42, 0.4)
+    + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi1", "gap1", 0.42, 0.42, 0.4)
     + inv("phi2b", "phi2", 1.68, 3.36) + inv("phi1b", "phi1", 1.68, 3.36)
-    + inv("phi2", "gap2", 0.42, 0.42, 0.8) + inv("phi1raw", "phi1b", 0.84, 1.68)
-    + inv("gap2", "phi2late", 0.42, 0.42, 0.8) + nor2("clock_b", "phi2late", "phi1raw")
+    + inv("phi2", "gap2", 0.42, 0.42, 0.4) + inv("phi1raw", "phi1b", 0.84, 1.68)
+    + inv("gap2", "phi2late", 0.42, 0.42, 0.4) + nor2("clock_b", "phi2late", "phi1raw")
     + inv("clock_b", "clock") + inv("CLK", "clock_b"),
     latch("BIT", "phi2", "phi2b", "bit_q", "bit_qb", "bit_s") + jumper("phi2") + jumper("phi2b")
     + latch("share_q", "phi2", "phi2b", "share_late", "share_late_b", "late_s")
