@@ -857,7 +857,7 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
 # lane trims in um, set from the extracted capacitances: the vdac lane has no jog, so a stub up and
 # down from it makes up the length; the c1top and cdtop jogs run on past their rows
 STUB_X = 107.4
-TRIM = {"A": 1.8, "B": 3.65, "C": 0.0}
+TRIM = {"A": 1.5, "B": 3.0, "C": 0.5}
 
 
 # phase logic of cells/dac.spice and the hold's track logic, one list per row: phases, delay chains
