@@ -1,62 +1,59 @@
 .subckt integrator VDD VSS VCM VINT VINTFB SUM IB TRANSFER RESET
 
 * bias from the 5 ua sunk at ib
-* wide units keep the pfet_01v8 threshold and saturation voltage low at 1.62 v
-xpbias IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 20 ua tail, four units
-xptail1 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail2 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail3 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail4 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbias IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide unit keeps vsg and vdsat low at 1.62 v
+
+* 30 ua tail, six units
+xptail1 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xptail2 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xptail3 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xptail4 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xptail5 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xptail6 tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
 
 * input pair
-* lvt in moderate inversion at 10 ua, long for gain, small enough to keep sum light
-xpin1 diode SUM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpin2 first VCM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpin1 diode SUM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40 um2, 2.4 mv offset at one sigma, short enough to keep sum light
+xpin2 first VCM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40 um2, 2.4 mv offset at one sigma, short enough to keep sum light
 
-* mirror load
-* lvt keeps the pair drains low at the slow cold corner
-xnload1 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnload2 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnload3 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnload4 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, three units a side
+xnload1 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 40 um2 a side, in weak inversion for a mirror pole near 140 mhz
+xnload2 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 40 um2 a side, in weak inversion for a mirror pole near 140 mhz
+xnload3 diode diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 40 um2 a side, in weak inversion for a mirror pole near 140 mhz
+xnload4 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 40 um2 a side, in weak inversion for a mirror pole near 140 mhz
+xnload5 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 40 um2 a side, in weak inversion for a mirror pole near 140 mhz
+xnload6 first diode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; 40 um2 a side, in weak inversion for a mirror pole near 140 mhz
 
-* second stage, 45 ua
-* nine units at the load's current density for no systematic offset
-xnout1 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout2 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout3 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout4 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout5 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout6 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout7 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout8 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout9 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpout1 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout2 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout3 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout4 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout5 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout6 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout7 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout8 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout9 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second stage, 35 ua
+xnout1 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xnout2 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xnout3 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xnout4 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xnout5 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xnout6 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xnout7 VINT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.4 l=1 ad=3.886 as=3.886 pd=27.38 ps=27.38 ; load unit at its current, so no systematic offset
+xpout1 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xpout2 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xpout3 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xpout4 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xpout5 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xpout6 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
+xpout7 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
 
 * miller compensation
-* 0.37 pf with 0.15 ms of input gm crosses near 70 mhz at typical
-xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
-* 5.8 kohm puts the zero in the left half plane, ahead of the output pole
+xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.52 pf, crossover near 64 mhz at typical
+* 3.9 kohm puts the zero ahead of the output pole. A larger one lowers the pole that it makes with the
+* second-stage gate and flattens the loop gain near the crossover at ss_m40C_1v62.
 * ten segments, drawn as a folded chain
-xrz1 first rz1 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz2 rz1 rz2 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz3 rz2 rz3 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz4 rz3 rz4 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz5 rz4 rz5 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz6 rz5 rz6 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz7 rz6 rz7 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz8 rz7 rz8 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz9 rz8 rz9 sky130_fd_pr__res_generic_po w=0.5 l=6
-xrz10 rz9 zero sky130_fd_pr__res_generic_po w=0.5 l=6
+xrz1 first rz1 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz2 rz1 rz2 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz3 rz2 rz3 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz4 rz3 rz4 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz5 rz4 rz5 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz6 rz5 rz6 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz7 rz6 rz7 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz8 rz7 rz8 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz9 rz8 rz9 sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
+xrz10 rz9 zero sky130_fd_pr__res_generic_po w=0.5 l=4 ; 390 ohm segment
 
 * cf, eight 250 ff units, top plates on sum
 xcf1 SUM VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
