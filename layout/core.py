@@ -435,7 +435,7 @@ def ota():
     part = Drawing("ota")
 
     # pmos row: bias, tail and output mirrors share one strip; the input pair is ABBAABBA
-    mirror = units("OOOOTTBTTOOOOO", {"O": ["VDD", "IB", "VINT", "IB"], "T": ["VDD", "IB", "tail", "IB"],
+    mirror = units("OOOTTTBTTTOOOO", {"O": ["VDD", "IB", "VINT", "IB"], "T": ["VDD", "IB", "tail", "IB"],
                                       "B": ["VDD", "IB", "IB", "IB"]}, "VDD")
     pair = units("ABBAABBA", {"A": ["tail", "SUM", "diode", "SUM"], "B": ["tail", "VCM", "first", "VCM"]}, "tail")
     upper, p = row([("left", "ntap", 0.5, 2.0, "VDD"), (None, "space", 0.4),
@@ -449,16 +449,22 @@ def ota():
     part.rect("nwell", start - 0.3, 1.0, p["pair.sd0"][0], 3.15)
     part.rect("nsdm", -0.125, 2.0, start + 0.1, 3.095)
 
-    # nmos row, flipped so that its gate pads face the pmos pads
-    load = units("ABBA", {"A": ["VSS", "diode", "diode", "diode"], "B": ["VSS", "diode", "first", "diode"]}, "VSS")
-    output = units("O" * 9, {"O": ["VSS", "first", "VINT", "first"]}, "VSS")
-    lower_y = -4.0
-    lower, n = row([("left", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
-                    ("output", "nlvt", 1.0, 1.0, output), (None, "space", 0.4),
-                    ("middle", "ptap", 0.5, 1.0, "VSS"), (None, "space", 18.7),
-                    ("load", "nlvt", 1.0, 1.0, load), (None, "space", 0.4),
+    # nmos row, flipped so that its gate pads face the pmos pads, the load under the pair
+    load = units("ABBAABBA", {"A": ["VSS", "diode", "diode", "diode"], "B": ["VSS", "diode", "first", "diode"]}, "VSS")
+    output = units("O" * 7, {"O": ["VSS", "first", "VINT", "first"]}, "VSS")
+    lower_y, depth = -4.0, 6.7
+
+    def lower_row(space):
+        return row([("left", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
+                    ("output", "nlvt", 6.7, 1.0, output), (None, "space", 0.4),
+                    ("middle", "ptap", 0.5, 1.0, "VSS"), (None, "space", space),
+                    ("inner", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
+                    ("load", "nlvt", 5.03, 1.0, load), (None, "space", 0.4),
                     ("right", "ptap", 0.5, 1.0, "VSS")],
                    {"VSS": 0.3, "VINT": 0.76, "first": 0.76})
+
+    space = p["pair.sd0"][0] - lower_row(0.0)[1]["load.sd0"][0]
+    lower, n = lower_row(space)
     part.place(lower, 0, lower_y, flip=True)
     n = moved(n, 0, lower_y, flip=True)
     pad = lower_y + 0.365
@@ -466,7 +472,7 @@ def ota():
     # diode-connected strips down to their gate bars
     x = p["mirror.sd13"][0]
     part.rect("m1", x - 0.115, -0.4, x + 0.115, 0.3)
-    for key in ("load.sd1", "load.sd7"):
+    for key in ("load.sd1", "load.sd7", "load.sd9", "load.sd15"):
         x = n[key][0]
         part.rect("m1", x - 0.115, lower_y - 0.3, x + 0.115, pad + 0.1)
 
@@ -495,17 +501,17 @@ def ota():
     part.wire("m4", [(x_vint, p["bus.VINT"][1]), (x_vint, n["bus.VINT"][1] - 3.0)], 0.5)
 
     # output gates to first along the pad level
-    bar_end = n["output.g17"]
+    bar_end = n["output.g13"]
     part.via(*bar_end, "m1", "m2")
     part.wire("m2", [bar_end, (x_first, pad)], 0.32)
     part.via(x_first, pad, "m2", "m4")
 
     # zero resistor, ten segments in series below the nmos row, then cc
-    top_y = lower_y - 1.0 - 1.5
+    top_y = lower_y - depth - 1.5
     heads = []
     for k in range(10):
         x = 38.0 - k * 1.2
-        heads.append(resistor(part, x, top_y - 6.0, 6.0))
+        heads.append(resistor(part, x, top_y - 4.0, 4.0))
     for k in range(9):
         end = 0 if k % 2 == 0 else 1
         part.wire("li", [heads[k][end], heads[k + 1][end]], 0.17)
@@ -515,12 +521,14 @@ def ota():
     zero_head = heads[9][1]
     part.via(*zero_head, "li", "m4")
 
-    cc_x, cc_y = 41.0, top_y - 15.0
-    part.place(mim(13.5), cc_x, cc_y)
-    part.wire("m4", [zero_head, (zero_head[0], cc_y + 13.5 / 2), (cc_x + 6.75, cc_y + 13.5 / 2)], 0.5)
-    part.wire("m4", [(x_vint, n["bus.VINT"][1]), (x_vint, cc_y - 2.0), (cc_x + 6.75, cc_y - 2.0)], 0.5)
-    part.via(cc_x + 6.75, cc_y - 2.0, "m3", "m4")
-    part.rect("m3", cc_x + 6.25, cc_y - 2.25, cc_x + 7.25, cc_y)
+    cc_side = 16.0
+    cc_x, cc_y = 41.0, top_y - 1.5 - cc_side
+    middle = cc_x + cc_side / 2
+    part.place(mim(cc_side), cc_x, cc_y)
+    part.wire("m4", [zero_head, (zero_head[0], cc_y + cc_side / 2), (middle, cc_y + cc_side / 2)], 0.5)
+    part.wire("m4", [(x_vint, n["bus.VINT"][1]), (x_vint, cc_y - 2.0), (middle, cc_y - 2.0)], 0.5)
+    part.via(middle, cc_y - 2.0, "m3", "m4")
+    part.rect("m3", middle - 0.5, cc_y - 2.25, middle + 0.5, cc_y)
 
     pins = {"VDD": p["bus.VDD"], "VSS": n["bus.VSS"], "IB": p["mirror.g0"], "VCM": p["pair.g2"],
             "SUM": (p["pair.g0"][0], sum_y), "SUM.right": (p["pair.g14"][0], sum_y), "VINT": (x_vint, cc_y - 2.0)}
