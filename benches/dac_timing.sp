@@ -8,17 +8,20 @@ vsupply vdd 0 {vdd}
 bhalf half 0 v=0.5*v(vdd)
 bhigh high 0 v=0.9*v(vdd)
 
-* each switch fully on, both terminals at the sweep voltage and 1 mv apart
+* each switch fully on, both terminals at the sweep voltage and 1 mv apart; plain devices, so that the
+* deck also runs with the extracted core, which holds no dac_tg
 vsweep a 0 0
 vwell well 0 1.0
 vshare share_tg a 1m
-xshare a share_tg vdd 0 well 0 dac_tg
+xsharen a vdd share_tg 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; share switch of the dac
+xsharep a 0 share_tg well sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; share switch of the dac
 vcharge charge_tg a 1m
-xcharge a charge_tg vdd 0 well 0 dac_tg wn=5 wp=24
+xchargen a vdd charge_tg 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; reference gate of the dac
+xchargep a 0 charge_tg well sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; reference gate of the dac
 vground ground a 1m
-xground ground vdd a 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xground ground vdd a 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; ground switch of the dac
 vtransfer transfer a 1m
-xtransfer transfer vdd a 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtransfer transfer vdd a 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; transfer switch of the dac
 
 * phases from the dac itself; bit 1 in the second clock, bit 0 in the third, share enabled throughout
 vclock clock_source 0 pulse(0 {vdd} 2n 200p 200p 10.2167n 20.8333n)
