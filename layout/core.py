@@ -435,7 +435,7 @@ def ota():
     part = Drawing("ota")
 
     # pmos row: bias, tail and output mirrors share one strip; the input pair is ABBAABBA
-    mirror = units("OOOOTTBTTOOOOO", {"O": ["VDD", "IB", "VINT", "IB"], "T": ["VDD", "IB", "tail", "IB"],
+    mirror = units("OOOTTTBTTTOOOO", {"O": ["VDD", "IB", "VINT", "IB"], "T": ["VDD", "IB", "tail", "IB"],
                                       "B": ["VDD", "IB", "IB", "IB"]}, "VDD")
     pair = units("ABBAABBA", {"A": ["tail", "SUM", "diode", "SUM"], "B": ["tail", "VCM", "first", "VCM"]}, "tail")
     upper, p = row([("left", "ntap", 0.5, 2.0, "VDD"), (None, "space", 0.4),
@@ -449,16 +449,22 @@ def ota():
     part.rect("nwell", start - 0.3, 1.0, p["pair.sd0"][0], 3.15)
     part.rect("nsdm", -0.125, 2.0, start + 0.1, 3.095)
 
-    # nmos row, flipped so that its gate pads face the pmos pads
-    load = units("ABBA", {"A": ["VSS", "diode", "diode", "diode"], "B": ["VSS", "diode", "first", "diode"]}, "VSS")
-    output = units("O" * 9, {"O": ["VSS", "first", "VINT", "first"]}, "VSS")
-    lower_y = -4.0
-    lower, n = row([("left", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
-                    ("output", "nlvt", 1.0, 1.0, output), (None, "space", 0.4),
-                    ("middle", "ptap", 0.5, 1.0, "VSS"), (None, "space", 18.7),
-                    ("load", "nlvt", 1.0, 1.0, load), (None, "space", 0.4),
+    # nmos row, flipped so that its gate pads face the pmos pads, the load under the pair
+    load = units("ABBAABBA", {"A": ["VSS", "diode", "diode", "diode"], "B": ["VSS", "diode", "first", "diode"]}, "VSS")
+    output = units("O" * 7, {"O": ["VSS", "first", "VINT", "first"]}, "VSS")
+    lower_y, depth = -4.0, 6.7
+
+    def lower_row(space):
+        return row([("left", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
+                    ("output", "nlvt", 6.7, 1.0, output), (None, "space", 0.4),
+                    ("middle", "ptap", 0.5, 1.0, "VSS"), (None, "space", space),
+                    ("inner", "ptap", 0.5, 1.0, "VSS"), (None, "space", 0.4),
+                    ("load", "nlvt", 5.03, 1.0, load), (None, "space", 0.4),
                     ("right", "ptap", 0.5, 1.0, "VSS")],
                    {"VSS": 0.3, "VINT": 0.76, "first": 0.76})
+
+    space = p["pair.sd0"][0] - lower_row(0.0)[1]["load.sd0"][0]
+    lower, n = lower_row(space)
     part.place(lower, 0, lower_y, flip=True)
     n = moved(n, 0, lower_y, flip=True)
     pad = lower_y + 0.365
@@ -466,7 +472,7 @@ def ota():
     # diode-connected strips down to their gate bars
     x = p["mirror.sd13"][0]
     part.rect("m1", x - 0.115, -0.4, x + 0.115, 0.3)
-    for key in ("load.sd1", "load.sd7"):
+    for key in ("load.sd1", "load.sd7", "load.sd9", "load.sd15"):
         x = n[key][0]
         part.rect("m1", x - 0.115, lower_y - 0.3, x + 0.115, pad + 0.1)
 
@@ -495,17 +501,17 @@ def ota():
     part.wire("m4", [(x_vint, p["bus.VINT"][1]), (x_vint, n["bus.VINT"][1] - 3.0)], 0.5)
 
     # output gates to first along the pad level
-    bar_end = n["output.g17"]
+    bar_end = n["output.g13"]
     part.via(*bar_end, "m1", "m2")
     part.wire("m2", [bar_end, (x_first, pad)], 0.32)
     part.via(x_first, pad, "m2", "m4")
 
     # zero resistor, ten segments in series below the nmos row, then cc
-    top_y = lower_y - 1.0 - 1.5
+    top_y = lower_y - depth - 1.5
     heads = []
     for k in range(10):
         x = 38.0 - k * 1.2
-        heads.append(resistor(part, x, top_y - 6.0, 6.0))
+        heads.append(resistor(part, x, top_y - 4.0, 4.0))
     for k in range(9):
         end = 0 if k % 2 == 0 else 1
         part.wire("li", [heads[k][end], heads[k + 1][end]], 0.17)
@@ -515,12 +521,14 @@ def ota():
     zero_head = heads[9][1]
     part.via(*zero_head, "li", "m4")
 
-    cc_x, cc_y = 41.0, top_y - 15.0
-    part.place(mim(13.5), cc_x, cc_y)
-    part.wire("m4", [zero_head, (zero_head[0], cc_y + 13.5 / 2), (cc_x + 6.75, cc_y + 13.5 / 2)], 0.5)
-    part.wire("m4", [(x_vint, n["bus.VINT"][1]), (x_vint, cc_y - 2.0), (cc_x + 6.75, cc_y - 2.0)], 0.5)
-    part.via(cc_x + 6.75, cc_y - 2.0, "m3", "m4")
-    part.rect("m3", cc_x + 6.25, cc_y - 2.25, cc_x + 7.25, cc_y)
+    cc_side = 16.0
+    cc_x, cc_y = 41.0, top_y - 1.5 - cc_side
+    middle = cc_x + cc_side / 2
+    part.place(mim(cc_side), cc_x, cc_y)
+    part.wire("m4", [zero_head, (zero_head[0], cc_y + cc_side / 2), (middle, cc_y + cc_side / 2)], 0.5)
+    part.wire("m4", [(x_vint, n["bus.VINT"][1]), (x_vint, cc_y - 2.0), (middle, cc_y - 2.0)], 0.5)
+    part.via(middle, cc_y - 2.0, "m3", "m4")
+    part.rect("m3", middle - 0.5, cc_y - 2.25, middle + 0.5, cc_y)
 
     pins = {"VDD": p["bus.VDD"], "VSS": n["bus.VSS"], "IB": p["mirror.g0"], "VCM": p["pair.g2"],
             "SUM": (p["pair.g0"][0], sum_y), "SUM.right": (p["pair.g14"][0], sum_y), "VINT": (x_vint, cc_y - 2.0)}
@@ -667,12 +675,13 @@ def logic_row(cells, tracks, count, links=()):
 
 # dac switch rows; every sharing node carries the same set, absent switches held off
 def node_row(gates, half_only=False):
-    """One sharing node's switches: transfer, ground, share dummy, reference gate and half of
-    a share switch, whose far side "X" is the partner node (or VSS for the off twin).
+    """One sharing node's switches: transfer, ground, reference gate and half of a share switch,
+    whose far side "X" is the partner node (or VSS for the off twin). The pfet well is on VREF.
 
     With `half_only` the row holds just the half switch, for the off twin's second half."""
-    lvt_n = dict(kind="nlvt", w=2.5, l=0.15)
-    lvt_p = dict(kind="plvt", w=3.75, l=0.35)
+    n_share = dict(kind="n", w=2.5, l=0.15)
+    p_share = dict(kind="plvt", w=3.75, l=0.35)
+    p_charge = dict(kind="plvt", w=3.0, l=0.35)
 
     def device(name, spec, nets):
         return (name, spec["kind"], spec["w"], spec["l"], nets)
@@ -681,23 +690,20 @@ def node_row(gates, half_only=False):
         return ([a, gate, b, gate] * count)[:2 * count] + [a if count % 2 == 0 else b]
 
     space = (None, "space", 0.4)
-    items = [("tie", "ptap", 0.5, 2.5, "VSS"), space]
+    left = [device("transfer", dict(kind="n", w=3.0, l=0.15), fingers("T", gates.get("transfer"), "N", 1)), space,
+            device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates.get("ground"), "N", 2)), space,
+            device("charge_n", n_share, fingers("V", gates.get("charge_n"), "N", 2)), space]
+    if half_only:
+        left = [(None, "space", sum(item[2] if item[1] == "space" else mos(*item[1:])[1]["size"][0]
+                                    for item in left))]
+    items = [("tie", "ptap", 0.5, 2.5, "VSS"), space] + left
+    items += [device("share_n", n_share, fingers("N", gates["share_n"], "X", 2)), (None, "space", 1.0),
+              ("well0", "ntap", 0.5, 3.75, "V"), space,
+              device("share_p", p_share, fingers("N", gates["share_p"], "X", 4)), space]
     if not half_only:
-        items += [device("transfer", lvt_n, fingers("T", gates["transfer"], "N", 2)), space,
-                  device("ground", dict(kind="n", w=3.0, l=0.15), fingers("VSS", gates["ground"], "N", 2)), space,
-                  device("dummy_n", lvt_n, fingers("N", gates["dummy_n"], "N", 2)), space,
-                  device("charge_n1", lvt_n, fingers("V", gates["charge_n"], "N", 2)), space,
-                  device("charge_n2", lvt_n, fingers("N", gates["charge_n"], "V", 2)), space]
-    else:
-        items += [(None, "space", 5 * (1.17 + 0.4))]
-    items += [device("share_n", lvt_n, fingers("N", gates["share_n"], "X", 2)), (None, "space", 1.0),
-              ("well0", "ntap", 0.5, 3.75, "VDD"), space,
-              device("share_p", lvt_p, fingers("N", gates["share_p"], "X", 4)), space]
-    if not half_only:
-        items += [device("charge_p1", lvt_p, fingers("V", gates["charge_p"], "N", 4)), space,
-                  device("charge_p2", lvt_p, fingers("N", gates["charge_p"], "V", 4)), space,
-                  device("dummy_p", lvt_p, fingers("N", gates["dummy_p"], "N", 4)), space,
-                  ("well", "ntap", 0.5, 3.75, "VDD")]
+        items += [device("charge_p1", p_charge, fingers("V", gates["charge_p"], "N", 4)), space,
+                  device("charge_p2", p_charge, fingers("N", gates["charge_p"], "V", 4)), space,
+                  ("well", "ntap", 0.5, 3.75, "V")]
     return row(items, {"VSS": 0.45, "V": 0.45, "N": 1.25, "T": 2.05, "X": 2.05})
 
 
@@ -731,12 +737,12 @@ def channel(top, pins, devices, y0, tracks, risers, ties):
 
 
 NODE_GATES = {
-    "A": dict(transfer="VSS", ground="c1_ground", dummy_n="share_on_b", charge_n="c1_charge",
-              charge_p="c1_charge_b", dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
-    "B": dict(transfer="TRANSFER", ground="RESET", dummy_n="share_on_b", charge_n="VSS", charge_p="VDD",
-              dummy_p="share_on", share_n="share_on", share_p="share_on_b"),
-    "C": dict(transfer="VSS", ground="cd_ground", dummy_n="VSS", charge_n="cd_charge", charge_p="cd_charge_b",
-              dummy_p="VDD", share_n="VSS", share_p="VDD"),
+    "A": dict(transfer="VSS", ground="c1_ground", charge_n="c1_charge", charge_p="c1_charge_b",
+              share_n="share_on", share_p="share_on_b"),
+    "B": dict(transfer="TRANSFER", ground="RESET", charge_n="VSS", charge_p="VDD",
+              share_n="share_on", share_p="share_on_b"),
+    "C": dict(transfer="VSS", ground="cd_ground", charge_n="cd_charge", charge_p="cd_charge_b",
+              share_n="VSS", share_p="VDD"),
     "D": dict(share_n="VSS", share_p="VDD"),
 }
 NODE_TRACKS = {
@@ -765,9 +771,9 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
         p = moved(local, SWITCH_X, y0)
         pins[node] = p
         devices = {name: gates[name.rstrip("12")] for name in
-                   ("transfer", "ground", "dummy_n", "charge_n1", "charge_n2", "charge_p1", "charge_p2",
-                    "dummy_p", "share_n", "share_p") if f"{name}.g0" in p}
-        ties = [("tie.sd0", "VSS"), ("well0.sd0", "VDD")] + ([("well.sd0", "VDD")] if node != "D" else [])
+                   ("transfer", "ground", "charge_n", "charge_p1", "charge_p2", "share_n", "share_p")
+                   if f"{name}.g0" in p}
+        ties = [("tie.sd0", "VSS")]
         channel(top, p, devices, y0, NODE_TRACKS[node], riser_x, ties)
 
     # each node reaches the far half of its share switch through one jumper
@@ -788,11 +794,14 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
         top.wire("m2", [(pins[node]["tie.sd0"][0], y), (x, y)], 0.32)
         top.via(pins[node]["tie.sd0"][0], y, "m1", "m2")
 
-    # reference on one riser through the three rows
+    # reference and the pfet wells on one riser through the rows
     vref_x = (pins["A"]["charge_p1.sd4"][0] + pins["A"]["charge_p2.sd0"][0]) / 2
     for node in "ABC":
         top.via(vref_x, pins[node]["bus.V"][1], "m2", "m3")
     top.wire("m3", [(vref_x, pins["A"]["bus.V"][1]), (vref_x, vref_bottom)], 0.3)
+    x, y = pins["D"]["bus.V"]
+    top.wire("m2", [(x, y), (vref_x, y)], 0.32)
+    top.via(vref_x, y, "m2", "m3")
     pins["VREF"] = (vref_x, vref_bottom)
 
     # sharing lanes into the rows, and the tuning stubs that even out their lengths
@@ -856,7 +865,7 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
 # lane trims in um, set from the extracted capacitances: the vdac lane has no jog, so a stub up and
 # down from it makes up the length; the c1top and cdtop jogs run on past their rows
 STUB_X = 107.4
-TRIM = {"A": 1.8, "B": 3.65, "C": 0.0}
+TRIM = {"A": 1.5, "B": 3.0, "C": 0.5}
 
 
 # phase logic of cells/dac.spice and the hold's track logic, one list per row: phases, delay chains
@@ -870,15 +879,15 @@ LOGIC_ROWS = [
     + nand3("phi1", "bit_q", "charge", "c1_charge_n") + nand3("phi1", "bit_qb", "charge", "cd_charge_n")
     + nand2("bit_q", "discharged", "c1_release") + nand2("bit_qb", "discharged", "cd_release")
     # charge and discharge chains running leftward, stages bridged
-    + inv("charge1", "charge") + inv("discharged", "charge1", 0.42, 0.42, 1.0)
-    + inv("discharge3", "discharged") + inv("discharge2", "discharge3", 0.42, 0.42, 1.7)
-    + inv("discharge1", "discharge2", 0.42, 0.42, 1.0) + inv("phi1", "discharge1", 0.42, 0.42, 1.0)
+    + inv("charge1", "charge") + inv("discharged", "charge1", 0.42, 0.42, 0.5)
+    + inv("discharge3", "discharged") + inv("discharge2", "discharge3", 0.42, 0.42, 1.0)
+    + inv("discharge1", "discharge2", 0.42, 0.42, 0.85) + inv("phi1", "discharge1", 0.42, 0.42, 1.0)
     # the ring of the non-overlap generator, in zigzag so that no link spans more than one gate
-    + nor2("clock", "phi1late", "phi2raw") + inv("gap1", "phi1late", 0.42, 0.42, 0.8)
-    + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi1", "gap1", 0.42, 0.42, 0.8)
+    + nor2("clock", "phi1late", "phi2raw") + inv("gap1", "phi1late", 0.42, 0.42, 0.4)
+    + inv("phi2raw", "phi2b", 0.84, 1.68) + inv("phi1", "gap1", 0.42, 0.42, 0.4)
     + inv("phi2b", "phi2", 1.68, 3.36) + inv("phi1b", "phi1", 1.68, 3.36)
-    + inv("phi2", "gap2", 0.42, 0.42, 0.8) + inv("phi1raw", "phi1b", 0.84, 1.68)
-    + inv("gap2", "phi2late", 0.42, 0.42, 0.8) + nor2("clock_b", "phi2late", "phi1raw")
+    + inv("phi2", "gap2", 0.42, 0.42, 0.4) + inv("phi1raw", "phi1b", 0.84, 1.68)
+    + inv("gap2", "phi2late", 0.42, 0.42, 0.4) + nor2("clock_b", "phi2late", "phi1raw")
     + inv("clock_b", "clock") + inv("CLK", "clock_b"),
     latch("BIT", "phi2", "phi2b", "bit_q", "bit_qb", "bit_s") + jumper("phi2") + jumper("phi2b")
     + latch("share_q", "phi2", "phi2b", "share_late", "share_late_b", "late_s")
@@ -1062,6 +1071,8 @@ def build():
 
     # feedback plates to the transfer switch of the vdac node
     x, y = switches["B"]["bus.T.right"]
+    top.wire("m2", [(x, y), (switches["B"]["ground.sd1"][0], y)], 0.32)
+    x = switches["B"]["ground.sd1"][0]
     top.via(x, y, "m2", "m4")
     top.wire("m4", [(x, y), (x, 51.0), (PLATES_X - 1.5, 51.0)], 0.5)
     top.via(PLATES_X - 1.5, 51.0, "m3", "m4")
