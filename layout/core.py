@@ -521,7 +521,7 @@ def ota():
     zero_head = heads[9][1]
     part.via(*zero_head, "li", "m4")
 
-    cc_side = 16.0
+    cc_side = 18.0
     cc_x, cc_y = 41.0, top_y - 1.5 - cc_side
     middle = cc_x + cc_side / 2
     part.place(mim(cc_side), cc_x, cc_y)
