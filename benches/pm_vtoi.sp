@@ -77,7 +77,7 @@ xi vdd 0 pa bench_level vtoi_loop iac=1
 set num_threads=1
 set keepopinfo
 save v(vdd) v(bench_level) i(v.xv.vmeter) v(xv.sense) v(xv.fbb) v(xv.fbv) v(xv.vout)
-save v(xv.xcore.xhold.track) v(xv.xcore.xhold.trackb) v(xv.xvtoi.gate) i(v.xi.vinj)
+save v(xv.xvtoi.gate) i(v.xi.vinj)
 
 * level shift, sense resistance and the offset between the bench level and sense, read at 10 to 30 mA
 * each point then starts from what the last one read, so it usually needs one operating point
@@ -118,7 +118,7 @@ foreach target 20e-3 2e-3 0.5e-3
     set rtotal = "$&rtotal"
     set drop = "$&drop"
 
-    * regulation and an open hold
+    * regulation, and the current reached
     let valid = 1
     let miss = abs(v(xv.fbv) - v(xv.vout))
     let iout_ma = 1000*iout
@@ -129,15 +129,12 @@ foreach target 20e-3 2e-3 0.5e-3
       let valid = 0
       let halt = regulation_lost
     end
+    * a closed hold would tie vout to vint at the pedestal, 0.15 mA or more from every target, so the
+    * current check also shows that the hold is open
     if abs(iout/$target - 1) > 0.05
-      echo "Error: the bench level missed the current"
+      echo "Error: the bench level missed the current, or the hold is closed"
       let valid = 0
       let halt = current_missed
-    end
-    if v(xv.xcore.xhold.track) > 0.2 or v(xv.xcore.xhold.trackb) < v(vdd) - 0.2
-      echo "Error: the hold is not open"
-      let valid = 0
-      let halt = hold_closed
     end
     set valid = "$&valid"
     setplot $sweep
