@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shodac import startup
+from shodac import bench, startup
 
 
 def step(tau_ns, release=1000.0, end=5000.0, final=20.0, start=0.65):
@@ -35,3 +35,25 @@ def test_never_settled_fails():
         startup.settle_us(time, current, 1000.0, 5000.0)
     with pytest.raises(ValueError):
         startup.settle_us(time, current, 6000.0, 7000.0)
+
+
+def test_clock_stop_ends_fall_before_a_rising_edge():
+    for time_ns in (startup.STOP_NS, startup.RESTART_NS):
+        phase = (time_ns - bench.FIRST_RISING_NS) % bench.CLOCK_NS
+        assert phase == pytest.approx(bench.CLOCK_NS - startup.EDGE_LEAD_NS, abs=1e-6)
+    assert startup.before_rising_edge(0.0) == pytest.approx(bench.CLOCK_NS / 2 - 0.6)
+    assert startup.before_rising_edge(bench.CLOCK_NS / 2) == pytest.approx(1.5 * bench.CLOCK_NS - 0.6)
+
+
+def test_timeline_order():
+    assert startup.RAMP_NS < startup.FIRST_RELEASE_NS < startup.RESET_NS < startup.STOP_NS
+    assert startup.RESTART_NS - startup.STOP_NS == pytest.approx(1000.0)
+    assert startup.SECOND_RELEASE_NS - startup.RESTART_NS == pytest.approx(2000.0)
+
+
+def test_a_settling_time_near_the_limit_fits_after_each_release():
+    # a current that enters the band 2.95 us after the release is read, not refused
+    for release, end in ((startup.FIRST_RELEASE_NS, startup.RESET_NS), (startup.SECOND_RELEASE_NS, startup.END_NS)):
+        time = np.arange(0.0, end + 0.5, 0.5)
+        current = np.where((time >= release) & (time < release + 2950.0), 5.0, 20.0)
+        assert startup.settle_us(time, current, release, end) == pytest.approx(2.95, abs=0.002)

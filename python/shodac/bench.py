@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 CLOCK_NS = 1000.0 / 48.0
 UPDATE_NS = 12 * CLOCK_NS
+FIRST_RISING_NS = CLOCK_NS / 2
 FIRST_UPDATE_NS = 1.5 * CLOCK_NS
 FIRST_LATCH_NS = CLOCK_NS
 CODE_BITS = 10

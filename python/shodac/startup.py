@@ -1,4 +1,6 @@
 """Power-up and clock-stop bench: the whole modulator from zero supply with no initial conditions."""
+import math
+
 import numpy as np
 
 from . import bench, modulator, settling
@@ -6,12 +8,25 @@ from . import bench, modulator, settling
 RAMP_NS = 1000.0
 # the bias network settles with time constants near 1 us, so RESETN waits 5 us after the ramp
 FIRST_RELEASE_NS = 6000.0
-RESET_NS = 8750.0
-# both ends of the stop fall in a low clock phase, 0.6 ns before a rising edge
-STOP_NS = 10.4167 + 432 * bench.CLOCK_NS - 0.6
-RESTART_NS = STOP_NS + 1000.0
-SECOND_RELEASE_NS = RESTART_NS + 2000.0
-END_NS = SECOND_RELEASE_NS + 2750.0
+# each release leaves the 3 us settling limit and one more update for the final level
+RELEASE_NS = 3000.0 + bench.UPDATE_NS
+CLOCK_STOP_NS = 1000.0
+RESTART_RESET_NS = 2000.0
+EDGE_LEAD_NS = 0.6
+
+
+def before_rising_edge(time_ns):
+    """First instant at or after `time_ns` that lies EDGE_LEAD_NS before a rising clock edge."""
+    edges = math.ceil((time_ns + EDGE_LEAD_NS - bench.FIRST_RISING_NS) / bench.CLOCK_NS)
+    return bench.FIRST_RISING_NS + edges * bench.CLOCK_NS - EDGE_LEAD_NS
+
+
+RESET_NS = FIRST_RELEASE_NS + RELEASE_NS
+# both ends of the stop fall in a low clock phase, one update after RESETN falls
+STOP_NS = before_rising_edge(RESET_NS + bench.UPDATE_NS)
+RESTART_NS = STOP_NS + CLOCK_STOP_NS
+SECOND_RELEASE_NS = RESTART_NS + RESTART_RESET_NS
+END_NS = SECOND_RELEASE_NS + RELEASE_NS
 CODE = 1023
 BAND_MA = 0.2
 
