@@ -1,15 +1,18 @@
 from . import bench, linearity, modulator, trim
 
-VDAC = "xcore.xdac.vdac"
 SHARE = "share"
 READ_AFTER_CLOCK11_NS = 8.0
 OFFSET_CODE = trim.DEFAULT_OFFSET
-OFFSET_BITS = 5
-TRIM_BITS = 4
 
 # the vtoi input seen from vout: the 2 pF level-shift copy in series with the input pair, and the wire
 VTOI_INPUT_FF = 1000.0
 VOUT_WIRE_FF = 25.0
+
+
+def vdac_node(corner):
+    """The drawn core is flat, so its extracted netlist names the node xdac_vdac."""
+    text = corner.netlist.read_text()
+    return "xcore.xdac_vdac" if "xdac_vdac" in text else "xcore.xdac.vdac"
 
 
 def read_time(update):
@@ -17,63 +20,15 @@ def read_time(update):
     return bench.update_start(update) + 10 * bench.CLOCK_NS + READ_AFTER_CLOCK11_NS
 
 
-def static_pins(name, code, bits):
-    lines = []
-    for bit in range(bits):
-        level = (code >> bit) & 1
-        lines.append(f"v{name}{bit} {name}{bit}_source 0 {{{level}*vdd}}")
-        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} 1k")
-    return "\n".join(lines)
-
-
-def supplies_and_bias(trim_code):
-    return f"""vsupply vdd 0 {{vdd}}
-iref_source vdd iref 5u
-riref_shunt vdd iref 10meg
-
-{static_pins("trim", trim_code, TRIM_BITS)}
-{static_pins("offset", OFFSET_CODE, OFFSET_BITS)}
-
-xbias vdd 0 iref {" ".join(f"trim{bit}" for bit in range(TRIM_BITS))} {" ".join(f"offset{bit}" for bit in range(OFFSET_BITS))} vrefraw vcm fb sense ibref ibint ibvtoi vref bias
-xrefbuf vdd 0 vrefraw vref vref ibref refbuf
-
-* what vtoi would hang on the bias outputs: the sense resistor and its bias diode
-rsense sense 0 5
-rvtoi_bias vdd ibvtoi 100k"""
-
-
-def settled_vref(corner, trim_code):
-    """VREF at the corner with the average load of the dac, from an operating point of the
-    bias cell and the reference buffer."""
-    text = f"""reference at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-
-{supplies_and_bias(trim_code)}
-
-* the dac charges one sharing node to vref every clock
-rdac vref 0 {{1/((4*sw_cap_mim_ca*11.18*11.18 + 50f)*48e6)}}
-
-.control
-set num_threads=1
-op
-let vref_settled = v(vref)
-print vref_settled
-.endc
-.end
-"""
-    (value,) = bench.need(bench.run(corner, "reference", text), "vref_settled")
-    return value
-
-
 def deck(corner, title, schedule, samples):
     """Bias cell, reference buffer, core and sequencer, with vdac read at `samples` (name, at_ns)."""
     trim_code = trim.DEFAULT_GAIN
-    settled = modulator.settled_vint(schedule[0][1], trim_code, OFFSET_CODE)
-    vref = settled_vref(corner, trim_code)
+    vref, vcm = modulator.bias_levels(corner, trim_code, OFFSET_CODE)
+    settled = modulator.settled_vint(schedule[0][1], vref, vcm)
     code_resistors = "\n".join(f"rcode{bit} code{bit}_source code{bit} 1k" for bit in range(bench.CODE_BITS))
     codes = " ".join(f"code{bit}" for bit in range(bench.CODE_BITS))
-    measures = "\n".join(f"meas tran {name} find v({VDAC}) at={at:.4f}n" for name, at in samples)
+    vdac = vdac_node(corner)
+    measures = "\n".join(f"meas tran {name} find v({vdac}) at={at:.4f}n" for name, at in samples)
     prints = " ".join([name for name, _ in samples] + ["sequencer_swing"])
     stop_ns = samples[-1][1] + 1.0
     return f"""{title}
@@ -81,7 +36,7 @@ def deck(corner, title, schedule, samples):
 .include {corner.netlist}
 .include {bench.sequencer_view(corner)}
 
-{supplies_and_bias(trim_code)}
+{modulator.supplies_and_bias(trim_code, OFFSET_CODE)}
 
 * 48 MHz, first rising edge at 10.4 ns
 vclock clock_source 0 pulse(0 {{vdd}} 10.4167n 200p 200p 10.2167n 20.8333n)
@@ -110,7 +65,7 @@ cwire_enable1 share 0 10f
 cwire_enable2 xfer 0 10f
 cwire_enable3 rst 0 10f
 
-.ic v(vint)={settled:.5f} v(vout)={settled:.5f} v(sum)={modulator.VCM_NOMINAL} v(vref)={vref:.5f}
+.ic v(vint)={settled:.5f} v(vout)={settled:.5f} v(sum)={vcm:.5f} v(vref)={vref:.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
 .option xtrtol=7
 * sub-LSB readings need a tighter tolerance than the default
@@ -118,7 +73,7 @@ cwire_enable3 rst 0 10f
 
 .control
 set num_threads=1
-save v({VDAC}) v({SHARE})
+save v({vdac}) v({SHARE})
 tran 1n {stop_ns:.3f}n
 {measures}
 meas tran sequencer_swing pp v({SHARE})

@@ -1,26 +1,78 @@
 from . import bench, trim
 
-VREF_NOMINAL = 0.8
-VCM_NOMINAL = 0.3
 INTEGRATOR_GAIN = 1.0 / 8.0
 FULL_SCALE_MA = 20.0
 SENSE_OHM = 5.0
+TRIM_BITS = 4
+OFFSET_BITS = 5
 
 # first code settled from .ic, each later code held for enough transfers to leave p^4 or less
 TRIM_STEPS = [(trim.LOW_CODE, 3), (trim.HIGH_CODE, 5)]
 CONFIRM_STEPS = [(0, 3), (trim.LOW_CODE, 4), (trim.HIGH_CODE, 5)]
 
 
-def settled_vint(code, gain_code, offset_code):
+def settled_vint(code, vref_volts, vcm_volts):
     """Integrator output for a held code, used as the starting state. It includes the pedestal,
     because a start below the level shift rails the V-to-I amplifier, which then takes several
     updates to recover at the pedestal current."""
-    vcm = VCM_NOMINAL + (offset_code - trim.DEFAULT_OFFSET) * trim.OFFSET_STEP_MA * SENSE_OHM * 1e-3
-    return vcm + trim.PEDESTAL_MA * SENSE_OHM * 1e-3 + INTEGRATOR_GAIN * vref(gain_code) * code / 1024
+    return vcm_volts + trim.PEDESTAL_MA * SENSE_OHM * 1e-3 + INTEGRATOR_GAIN * vref_volts * code / 1024
 
 
-def vref(gain_code):
-    return VREF_NOMINAL * trim.scale(gain_code)
+def static_pins(name, code, bits):
+    lines = []
+    for bit in range(bits):
+        level = (code >> bit) & 1
+        lines.append(f"v{name}{bit} {name}{bit}_source 0 {{{level}*vdd}}")
+        lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} 1k")
+    return "\n".join(lines)
+
+
+def supplies_and_bias(gain_code, offset_code):
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+    offsets = " ".join(f"offset{bit}" for bit in range(OFFSET_BITS))
+    return f"""vsupply vdd 0 {{vdd}}
+iref_source vdd iref 5u
+riref_shunt vdd iref 10meg
+
+{static_pins("trim", gain_code, TRIM_BITS)}
+{static_pins("offset", offset_code, OFFSET_BITS)}
+
+xbias vdd 0 iref {trims} {offsets} vrefraw vcm fb sense ibref ibint ibvtoi vref bias
+xrefbuf vdd 0 vrefraw vref vref ibref refbuf
+
+* what vtoi would hang on the bias outputs: the sense resistor and its bias diode
+rsense sense 0 5
+rvtoi_bias vdd ibvtoi 100k"""
+
+
+def corner_settings(at_trim_point):
+    if not at_trim_point:
+        return ""
+    return f".temp {bench.TRIM_TEMP:g}\n.param vdd={bench.TRIM_VDD:g}\n"
+
+
+def bias_levels(corner, gain_code, offset_code, at_trim_point=False):
+    """VREF and VCM with the average load of the dac, from an operating point of the bias cell and
+    the reference buffer. Runs start from them, because VCM follows the resistor corner by up to 15 %."""
+    text = f"""bias levels at {corner.name}, gain {gain_code}, offset {offset_code}
+.include {corner.header}
+{corner_settings(at_trim_point)}.include {corner.netlist}
+
+{supplies_and_bias(gain_code, offset_code)}
+
+* the dac charges one sharing node to vref every clock
+rdac vref 0 {{1/((4*sw_cap_mim_ca*11.18*11.18 + 50f)*48e6)}}
+
+.control
+set num_threads=1
+op
+let vref_settled = v(vref)
+let vcm_settled = v(vcm)
+print vref_settled vcm_settled
+.endc
+.end
+"""
+    return tuple(bench.need(bench.run(corner, "levels", text), "vref_settled", "vcm_settled"))
 
 
 def held(update):
@@ -49,11 +101,9 @@ def deck(corner, title, *, gain_code, offset_code, schedule, pa, stop_ns, at_tri
     means and peak-to-peak values of the current into IOUT, `samples` (name, at_ns) readings of `node`."""
     trim.scale(gain_code)
     trim.check_offset(offset_code)
-    settings = ""
-    if at_trim_point:
-        settings = f".temp {bench.TRIM_TEMP:g}\n.param vdd={bench.TRIM_VDD:g}\n"
-    first_code = schedule[0][1]
-    start = settled_vint(first_code, gain_code, offset_code)
+    settings = corner_settings(at_trim_point)
+    vref_volts, vcm_volts = bias_levels(corner, gain_code, offset_code, at_trim_point)
+    start = settled_vint(schedule[0][1], vref_volts, vcm_volts)
     measures = [f"meas tran {name} avg i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in averages]
     measures += [f"meas tran {name} pp i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in ripples]
     measures += [f"meas tran {name} find v({node}) at={at:.4f}n" for name, at in samples]
@@ -73,7 +123,7 @@ def deck(corner, title, *, gain_code, offset_code, schedule, pa, stop_ns, at_tri
 vpa pa_source 0 {pa}
 {bench.code_sources(schedule)}
 
-.ic v(xdut.vint)={start:.5f} v(xdut.vout)={start:.5f} v(xdut.sum)={VCM_NOMINAL} v(xdut.vref)={vref(gain_code):.5f}
+.ic v(xdut.vint)={start:.5f} v(xdut.vout)={start:.5f} v(xdut.sum)={vcm_volts:.5f} v(xdut.vref)={vref_volts:.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
 .option xtrtol=7{tolerance}
 
