@@ -3,6 +3,12 @@
 * bias mirror
 * diode for the 5 uA that bias sinks, long for output resistance in both stages
 xmib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* power-up delay of the amplifier bias
+* the 5 uA bias current needs about 1 us to charge it, so the array gate stays off while vcm, the level
+* shift and the integrator come up. Without it the loop follows a floating vout and sank 23 mA during the
+* supply ramp.
+xcib0 IB VDD sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pf, bottom plate on vdd
+xcib1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pf, bottom plate on vdd
 * 25 ua tail, five diode units
 xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 * 50 uA second stage, ten diode units
