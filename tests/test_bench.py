@@ -41,6 +41,15 @@ def test_cosim_load_failure_is_found():
     assert bench.cosim_trouble("Circuit: whole modulator\nNo. of Data Rows : 1187\n") == []
 
 
+def test_stepping_that_recovers_is_no_trouble():
+    recovered = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert bench.solver_trouble(recovered) == []
+    lost = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    assert len(bench.solver_trouble(lost)) == 2
+    assert bench.solver_trouble("Error: no such vector vdac\n") == ["Error: no such vector vdac"]
+    assert bench.solver_trouble("doAnalyses: TRAN:  Timestep too small\n") != []
+
+
 def test_cosim_load_failure_fails_the_run(tmp_path, monkeypatch):
     class Done:
         returncode = 0

@@ -105,6 +105,21 @@ def code_sources(schedule, vdd_expression="{vdd}", edge_ns=0.2):
     return "\n".join(lines)
 
 
+def solver_trouble(log_text):
+    """Lines of an ngspice log that show a failed simulation. A gmin or source stepping that
+    fails is harmless when a later stepping of the same operating point completes."""
+    lines = log_text.splitlines()
+    trouble = []
+    for index, line in enumerate(lines):
+        if not re.search(r"\berror\b|failed|singular|timestep too small|no convergence", line, re.I):
+            continue
+        if re.search(r"stepping failed", line, re.I) and any(
+                re.search(r"stepping completed", later, re.I) for later in lines[index + 1:index + 4]):
+            continue
+        trouble.append(line)
+    return trouble
+
+
 def run(corner, name, text):
     """Run one deck in the corner's folder; returns the `name = value` figures it printed."""
     deck = corner.folder / f"{name}.sp"
@@ -114,8 +129,7 @@ def run(corner, name, text):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
                               stdout=out, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    trouble = cosim_trouble(output) + [line for line in output.splitlines()
-               if re.search(r"\berror\b|failed|singular|timestep too small|no convergence", line, re.I)]
+    trouble = cosim_trouble(output) + solver_trouble(output)
     if done.returncode != 0 or trouble:
         raise BenchError(f"{name}: ngspice exit {done.returncode}; " + "; ".join(trouble[:3]) + f"; see {log}")
     figures = {}
