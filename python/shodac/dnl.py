@@ -15,6 +15,19 @@ def vdac_node(corner):
     return "xcore.xdac_vdac" if "xdac_vdac" in text else "xcore.xdac.vdac"
 
 
+def mismatch_sample(corner):
+    return "MC_MM_SWITCH=1" in corner.header.read_text().replace(" ", "")
+
+
+def tolerance(corner):
+    """The corners judge the systematic DNL against its 0.2 LSB budget, which needs reltol 1e-4.
+    A mismatch sample reads the random DNL of 0.3 to 0.7 LSB, where the default tolerance adds about
+    0.05 LSB of numerical error and halves the run time."""
+    if mismatch_sample(corner):
+        return "* mismatch sample: default tolerance"
+    return "* sub-LSB readings need a tighter tolerance than the default\n.option reltol=1e-4"
+
+
 def read_time(update):
     """In phi1 of clock 11, after the last share switch has opened."""
     return bench.update_start(update) + 10 * bench.CLOCK_NS + READ_AFTER_CLOCK11_NS
@@ -68,8 +81,7 @@ cwire_enable3 rst 0 10f
 .ic v(vint)={settled:.5f} v(vout)={settled:.5f} v(sum)={vcm:.5f} v(vref)={vref:.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
 .option xtrtol=7
-* sub-LSB readings need a tighter tolerance than the default
-.option reltol=1e-4
+{tolerance(corner)}
 
 .control
 set num_threads=1
