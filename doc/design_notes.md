@@ -36,6 +36,8 @@ An `.ic` on VINT alone left the charge on CF undefined, because SUM floats in th
 
 VREF climbs to about 1.5 V whenever the DAC draws no charge, because the 40 uA feed exceeds the 33 uA that the reference buffer can sink. The clock is always running in the benches, and they start VREF from `.ic`.
 
+The runs started from VCM = 0.300 V, while the bias cell gives 0.306 V at typical and follows the resistor corner by up to 15 %. VOUT then began below FB, the V-to-I loop stayed off for two updates, and the code-0 reading of the confirming trim run still carried 0.56 mA of recovery in its window. Every run of the modulator now starts from VREF and VCM taken from an operating point of the bias cell and reference buffer at the run's own corner and codes.
+
 ## Bias network and reference buffer
 
 The pfet_01v8 threshold of 1.0 to 1.15 V left no room for cascode bias at 1.62 V. Every PMOS of the bias network and the reference buffer is an lvt device.
@@ -105,3 +107,35 @@ The first array had the top-plate stubs of one column cross between rows and sho
 A via stack on a well tie touched the VOUT bus and shorted it to VDD, which LVS found. The tie now has its own bus height.
 
 Logic laid out in tall rows 40 to 60 um from the switches left C1 7 % short of VREF at the end of phi1 at ss_m40C_1v62, extracted, because the wiring slowed the discharge and charge delay chain. Moving the logic beside the switch rows brought this to 2.1 %.
+
+## Integrator amplifier at 40 um2
+
+Mirror loads of 40 um2 a side, with a second stage of the same unit to keep the systematic offset out, put a large gate capacitance on the first-stage node, and the old compensation left 31 to 55 degrees in the transfer phase. The load units are now 13.4/1 lvt devices in weak inversion, 10 uA moved from the second stage into the tail, and the Miller capacitor and nulling resistor were retuned. A nulling resistor above about 4 kohm flattens the loop gain near the crossover at ss_m40C_1v62 and took the margin down to 29 degrees.
+
+On the drawn core the fast corner lost 11 degrees (62.1 to 50.9), mostly to 92 fF of capacitor bottom plate on VINTFB. An 18 um Miller capacitor (0.65 pF) restored 61.5 degrees at ff_085C_1v98, extracted.
+
+The offset of this amplifier is still about 3 mV at one sigma by the kit's mismatch constants (2.4 mV from the 40 um2 lvt pair, 1.8 mV from the load referred to the input), against the 1 mV planned. A pair near 300 um2 a device would be needed, which loads SUM. The offset trim spans about 2.4 sigma of the total offset at SENSE, and the error on mismatch is judged on the fullscale samples.
+
+## Phase-margin decks on the extracted core
+
+The integrator margin deck first held both states in one deck, each copy of bias, buffer and core inside a subcircuit. The extracted core is flat, so its inner nets are named xdac_share_qb rather than xdac.share_qb, and signoff renames probes only under a top-level instance. The nodesets inside the copies failed with a syntax error. The transfer and tracking states are now two flat decks (pm_integrator and pm_tracking). pm_vtoi no longer reads the hold switch's gate: a closed hold would tie VOUT to the pedestal, so the check on the current reached at each point covers it.
+
+The bias cell and buffer in these decks need two operating points. From typical guesses the solver fell back on gmin stepping at ss and ff and flipped the enable latches, so a first pass finds the bias levels and a second starts from them with every latch set. With the real V-to-I converter in the integrator deck, the leakage into SUM through 1 Gohm (about 240 pA at ff_085C_1v98) lifted VINT by 0.24 V in tracking and railed that loop, so the deck carries the converter's input capacitance and its loads on the bias outputs instead.
+
+## Offset taps
+
+With the new amplifier and VCM at the old top of R_cm, code 0 gave 0.753 mA at typical. The mirror now feeds the top of 31 taps of 100 ohm, and tap 16 sits 103 ohm below the old 60 kohm, which gives 0.649 mA. Each offset code moves the pedestal by 0.1005 mA.
+
+## Power-up
+
+The start-up bench found 29.6 mA during the supply ramp, at 0.73 us. While VDD rises, VINT and VOUT float near 0.1 to 0.25 V, and VCM and the level shift have no current yet, so the V-to-I loop asks for VOUT over 5 ohm as soon as its amplifier has a bias. Two 3.5 pF MIM units from the amplifier's bias line to VDD hold its PMOS devices off until the 5 uA bias has charged them, about 1 us, and the peak in the first 3 us fell to 0.21 mA.
+
+## Extracted timing of the phase logic
+
+Wiring of 25 to 40 fF on phi1, phi1b, phi2 and phi2b roughly doubled the phase-logic delays at ss_m40C_1v62. The gaps grew to 2.3 ns and phi1d to 4.0 ns, which left phi1c at 3.75 ns and C1 2.2 % short. Shorter channels in the gap inverter (0.4 um), the discharge chain and the charge stage bring the extracted core to gaps of 1.24, 0.76 and 0.56 ns, phi1d of 19, 14 and 10.5 time constants, and C1 within 0.093 % of VREF at the end of phi1c, at ss, tt and ff. The core schematic alone, without that wiring, now has gaps of 0.2 ns at ff, so only the extracted core is judged.
+
+## Simulation time of the drawn core
+
+The extracted core runs about 1.7 times slower than its schematic (90 against 54 CPU-s for 600 ns of the settling deck on a loaded machine). Dropping the 372 coupling capacitors under 0.1 fF, 0.8 % of the wiring capacitance, changed nothing, so the cost is in the devices. The idle bench runs on the KLU solver (463 s instead of 791 s, same time points and figure), but on the whole modulator with the co-simulated sequencer KLU takes 28 % more Newton iterations and is slower. Looser tolerances moved the full scale by 0.05 to 0.5 mA. The dnl bench keeps reltol 1e-4 at the corners, where the systematic DNL is judged against 0.2 LSB, and runs its mismatch samples at the default tolerance, which adds about 0.05 LSB of numerical error to readings of 0.3 to 0.7 LSB and halves their time.
+
+The start-up windows were 2.75 us, shorter than the 3 us that settle_us may reach. They are now 3 us and one update.
