@@ -12,7 +12,7 @@ PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-us
 
 .PHONY: all python test typical crossed signoff clean
 
-all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice layout
+all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice layout build/extracted/core_merged.spice
 
 build/rtl/sequencer_cosim.vvp: $(RTL) rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
@@ -48,9 +48,16 @@ clean:
 # core layout: the gdstk script writes the GDS, KLayout draws the picture in doc/
 .PHONY: layout layout-png
 
-layout: python
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py | python
 	mkdir -p build/layout
 	$(PYTHON) layout/core.py build/layout/core.gds
+
+# the modulator's benches simulate the extracted core with its parallel fingers joined
+build/extracted/core_merged.spice: build/layout/core.gds python/shodac/merge.py
+	signoff extract signoff/core.toml core
+	cd python && $(PYTHON) -m shodac.merge ../build/extracted/core.spice ../build/extracted/core_merged.spice
 
 layout-png: layout
 	GDS=build/layout/core.gds PNG=doc/core_layout.png klayout -zz -r layout/png.py

@@ -18,3 +18,42 @@ def test_steps_read_the_last_held_update_of_each_code():
 def test_a_code_without_updates_fails():
     with pytest.raises(bench.BenchError):
         modulator.steps([(0, 3), (128, 0)])
+
+
+def fake_die(gain_error, offset_error_ma):
+    """read_codes for a die whose line is off by a gain factor and an offset at the default codes."""
+    from shodac import trim
+    runs = []
+
+    def read_codes(corner, name, sequence, gain_code, offset_code, *, at_trim_point, low_pa_updates=0):
+        runs.append((gain_code, offset_code))
+        scale = trim.scale(gain_code) / trim.scale(trim.DEFAULT_GAIN) * (1 + gain_error)
+        shift = (offset_code - trim.DEFAULT_OFFSET) * trim.OFFSET_STEP_MA + offset_error_ma
+        readings = {code: trim.target_ma(code) * scale + shift for code, _ in sequence}
+        return readings, {code: 0.0 for code, _ in sequence}, None
+
+    return read_codes, runs
+
+
+def test_trim_search_confirms_once_when_the_codes_hold(monkeypatch):
+    read_codes, runs = fake_die(0.05, 0.3)
+    monkeypatch.setattr(modulator, "read_codes", read_codes)
+    result = modulator.trim_search(None)
+    assert len(runs) == 2
+    assert (result.gain, result.offset) == runs[1]
+    assert result.gain < 8 and result.offset < 16
+
+
+def test_trim_search_confirms_again_when_the_first_choice_is_far_off(monkeypatch):
+    from shodac import trim
+    read_codes, runs = fake_die(0.05, 0.3)
+
+    def misleading(corner, name, sequence, gain_code, offset_code, **options):
+        readings, ripples, low = read_codes(corner, name, sequence, gain_code, offset_code, **options)
+        if len(runs) == 1:
+            readings = {code: value * 0.93 for code, value in readings.items()}
+        return readings, ripples, low
+
+    monkeypatch.setattr(modulator, "read_codes", misleading)
+    modulator.trim_search(None)
+    assert len(runs) == 3

@@ -188,8 +188,9 @@ class Trim:
 
 def trim_search(corner, low_pa_updates=0):
     """Gain and offset codes at 27 C and 1.8 V with the corner's process and sample: a run at the
-    default codes reads codes 128 and 1023, a confirming run at the chosen codes reads 0, 128
-    and 1023, and a third runs only if the confirming run points elsewhere."""
+    default codes reads codes 128 and 1023, and a confirming run at the chosen codes reads 0, 128
+    and 1023. A second confirming run follows only if the first points more than one code away in
+    either trim, because a one-code move is the rounding of the two-point estimate."""
     default = (trim.DEFAULT_GAIN, trim.DEFAULT_OFFSET)
     first, _, _ = read_codes(corner, "trim_default", TRIM_STEPS, *default, at_trim_point=True)
     confirmed, low = {}, {}
@@ -197,6 +198,9 @@ def trim_search(corner, low_pa_updates=0):
     while codes not in confirmed and len(confirmed) < 2:
         confirmed[codes], _, low[codes] = read_codes(corner, f"trim_{codes[0]}_{codes[1]}", CONFIRM_STEPS, *codes,
                                                      at_trim_point=True, low_pa_updates=low_pa_updates)
-        codes = trim.choose(confirmed[codes], *codes)
+        again = trim.choose(confirmed[codes], *codes)
+        if max(abs(again[0] - codes[0]), abs(again[1] - codes[1])) <= 1:
+            break
+        codes = again
     chosen = trim.best(confirmed)
     return Trim(chosen, first, confirmed[chosen], low[chosen])

@@ -139,3 +139,17 @@ Wiring of 25 to 40 fF on phi1, phi1b, phi2 and phi2b roughly doubled the phase-l
 The extracted core runs about 1.7 times slower than its schematic (90 against 54 CPU-s for 600 ns of the settling deck on a loaded machine). Dropping the 372 coupling capacitors under 0.1 fF, 0.8 % of the wiring capacitance, changed nothing, so the cost is in the devices. The idle bench runs on the KLU solver (463 s instead of 791 s, same time points and figure), but on the whole modulator with the co-simulated sequencer KLU takes 28 % more Newton iterations and is slower. Looser tolerances moved the full scale by 0.05 to 0.5 mA. The dnl bench keeps reltol 1e-4 at the corners, where the systematic DNL is judged against 0.2 LSB, and runs its mismatch samples at the default tolerance, which adds about 0.05 LSB of numerical error to readings of 0.3 to 0.7 LSB and halves their time.
 
 The start-up windows were 2.75 us, shorter than the 3 us that settle_us may reach. They are now 3 us and one update.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow (`make crossed BENCH=name`, `benches/crossed.toml`, extracted core): ss at -40 C and 1.62 V with res and cap low, ff at 85 C and 1.62 V with res and cap high and low, and ss at 85 C and 1.98 V with res and cap high. Nothing failed.
+
+| Bench | Worst figure | Where | Limit |
+|---|---|---|---|
+| pm_refbuf | 94.4 deg | ss_m40C_1v62_rlow | 55 deg |
+| pm_vtoi | 72.2 deg, 1.38 MHz at 0.5 mA | ff_085C_1v62_rlow | 55 deg, 1 MHz |
+| pm_integrator | 62.1 deg | ff_085C_1v62_rlow | 55 deg |
+| pm_tracking | 74.1 deg | ff_085C_1v62_rlow | 55 deg |
+| dac_timing | gap 0.76 ns, phi1d 10.9 tau, C1 0.023 % short | ss_085C_1v98_rhigh, ff_085C_1v62_rhigh | 0.5 ns, 10 tau, 0.1 % |
+
+The same benches on the schematic core before the offset taps and the drawn core gave the same picture (pm_vtoi 72.2 deg and pm_integrator 62.3 deg worst, both at ff_085C_1v62_rlow).
