@@ -136,7 +136,11 @@ Wiring of 25 to 40 fF on phi1, phi1b, phi2 and phi2b roughly doubled the phase-l
 
 ## Simulation time of the drawn core
 
-The extracted core runs about 1.7 times slower than its schematic (90 against 54 CPU-s for 600 ns of the settling deck on a loaded machine). Dropping the 372 coupling capacitors under 0.1 fF, 0.8 % of the wiring capacitance, changed nothing, so the cost is in the devices. The idle bench runs on the KLU solver (463 s instead of 791 s, same time points and figure), but on the whole modulator with the co-simulated sequencer KLU takes 28 % more Newton iterations and is slower. Looser tolerances moved the full scale by 0.05 to 0.5 mA. The dnl bench keeps reltol 1e-4 at the corners, where the systematic DNL is judged against 0.2 LSB, and runs its mismatch samples at the default tolerance, which adds about 0.05 LSB of numerical error to readings of 0.3 to 0.7 LSB and halves their time.
+The extracted core runs about 1.7 times slower than its schematic (90 against 54 CPU-s for 600 ns of the settling deck on a loaded machine). Dropping the 372 coupling capacitors under 0.1 fF, 0.8 % of the wiring capacitance, changed nothing, so the cost is in the devices. The idle bench runs on the KLU solver (463 s instead of 791 s, same time points and figure), but on the whole modulator with the co-simulated sequencer KLU takes 28 % more Newton iterations and is slower. Looser tolerances moved the full scale by 0.05 to 0.5 mA. The dnl bench keeps reltol 1e-4 at the corners, where the systematic DNL is judged against 0.2 LSB, and runs its mismatch samples at the default tolerance, which took 2.7 to 3.6 minutes a sample in the sign-off run, against 9.9 minutes for the typical corner at reltol 1e-4. On the schematic core the default tolerance moved the reading by 0.05 LSB. On the extracted core one sample read 6.53 LSB at the default tolerance and 6.97 LSB at reltol 1e-4 in a hand run, which may include a different mismatch draw, so the tolerance of the samples must be checked again once the coupling below is removed.
+
+The layout draws most transistors as several fingers, and Magic extracts each finger as a device, so the extracted core carries 325 transistors where 187 distinct devices exist. `python/shodac/merge.py` joins fingers that share model, length, gate, body and both channel ends into one device with the widths, finger counts and junction areas added, and leaves every capacitor as extracted. The modulator's benches simulate that netlist (signoff's `extracted` key), which cut 600 ns of the settling deck from 91 to 65 CPU-s and moved the integrator margin by 0.13 degrees. A joined device draws one mismatch sample for its whole area, which is what the fingers together give.
+
+The first sign-off run on the drawn core spent 15 to 33 minutes on each full-scale run, because half of the trim searches ran a second confirming run. Its codes differed from the first choice by one step, which is the rounding of the two-point estimate. A second confirming run now follows only when the first points more than one code away.
 
 The start-up windows were 2.75 us, shorter than the 3 us that settle_us may reach. They are now 3 us and one update.
 
@@ -153,3 +157,9 @@ Each block's shortest bench was run once outside CI at four crossings that the s
 | dac_timing | gap 0.76 ns, phi1d 10.9 tau, C1 0.023 % short | ss_085C_1v98_rhigh, ff_085C_1v62_rhigh | 0.5 ns, 10 tau, 0.1 % |
 
 The same benches on the schematic core before the offset taps and the drawn core gave the same picture (pm_vtoi 72.2 deg and pm_integrator 62.3 deg worst, both at ff_085C_1v62_rlow).
+
+## Coupling between the sharing nodes
+
+The first dnl run on the extracted core read 6.9 LSB at tt_027C_1v80 with mismatch off, against 0.06 LSB on the schematic, and 6.2 to 7.3 LSB on every mismatch sample. The one-hot weights grow by 2.0135 a bit instead of 2, which is a ratio error of 1.35 % per share. The extracted netlist holds 7.3 fF between c1top and vdac, mostly the interdigitated drain and source strips of the share switch halves and the partner bus that runs beside each node bus in the switch rows. A coupling capacitance Cc between the two nodes stores no charge across a share, because the share shorts it, but while C1 is discharged and recharged in phi1 it moves charge onto the floating C2 node. At the next share C1 then acts as C1 + Cc and C2 as C2 - Cc, a ratio error of 2 Cc / Cu (1.46 %), and the MSB weight comes out 6 to 8 LSB too large. The sharing_nodes row compares only each node's total capacitance, so it did not see this.
+
+The coupling must come down to about 0.1 fF (about 0.9 LSB a femtofarad at the MSB): the share switch drawn with its two terminals apart (drain and source strips of each node on their own side, met2 buses with a shield between them), or a smaller share switch. The extracted dnl bench and a coupling figure in the sharing bench are the checks. Until then the dnl rows are open.
