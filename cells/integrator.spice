@@ -40,7 +40,7 @@ xpout6 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xpout7 VINT IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the bias diode
 
 * miller compensation
-xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pf, crossover near 50 mhz at ff, margin for the drawn wiring
+xcc zero VINT sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pf, 43 to 68 mhz crossover over the corners with the drawn wiring
 * 3.9 kohm puts the zero ahead of the output pole. A larger one lowers the pole that it makes with the
 * second-stage gate and flattens the loop gain near the crossover at ss_m40C_1v62.
 * ten segments, drawn as a folded chain
