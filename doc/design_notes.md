@@ -124,15 +124,23 @@ The bias cell and buffer in these decks need two operating points. From typical 
 
 ## Offset taps
 
-With the new amplifier and VCM at the old top of R_cm, code 0 gave 0.753 mA at typical. The mirror now feeds the top of 31 taps of 100 ohm, and tap 16 sits 103 ohm below the old 60 kohm, which gives 0.649 mA. Each offset code moves the pedestal by 0.1005 mA.
+With the new amplifier and VCM at the old top of R_cm, code 0 gave 0.753 mA at typical (schematic, whole modulator at code 0 in a hand deck). The mirror now feeds the top of 31 taps of 100 ohm, and tap 16 sits 103 ohm below the old 60 kohm, which gives 0.649 mA. Each offset code moves the pedestal by 0.1005 mA.
 
 ## Power-up
 
 The start-up bench found 29.6 mA during the supply ramp, at 0.73 us. While VDD rises, VINT and VOUT float near 0.1 to 0.25 V, and VCM and the level shift have no current yet, so the V-to-I loop asks for VOUT over 5 ohm as soon as its amplifier has a bias. Two 3.5 pF MIM units from the amplifier's bias line to VDD hold its PMOS devices off until the 5 uA bias has charged them, about 1 us, and the peak in the first 3 us fell to 0.21 mA.
 
+## Drawn core against the changed DAC
+
+After the DAC lost its share-switch dummies and gained regular-Vt nfets on the sharing nodes, pfet wells on VREF and 5 um and 24 um charge switches, the drawn core no longer matched it (82 against 89 nfet_01v8, 20 against 10 lvt nfets in LVS). The extracted netlist then kept the layout's own net names, so the nodesets of the core-alone deck failed with a syntax error and the sharing bench found no capacitance on its nodes. The switch rows were redrawn, with the pfet wells tied to VREF, and both benches ran unchanged once LVS matched.
+
 ## Extracted timing of the phase logic
 
 Wiring of 25 to 40 fF on phi1, phi1b, phi2 and phi2b roughly doubled the phase-logic delays at ss_m40C_1v62. The gaps grew to 2.3 ns and phi1d to 4.0 ns, which left phi1c at 3.75 ns and C1 2.2 % short. Shorter channels in the gap inverter (0.4 um), the discharge chain and the charge stage bring the extracted core to gaps of 1.24, 0.76 and 0.56 ns, phi1d of 19, 14 and 10.5 time constants, and C1 within 0.093 % of VREF at the end of phi1c, at ss, tt and ff. The core schematic alone, without that wiring, now has gaps of 0.2 ns at ff, so only the extracted core is judged.
+
+## Bench log check
+
+The first dnl run on the extracted core failed its log check on "Dynamic gmin stepping failed", although ngspice's true gmin stepping then completed the operating point. A stepping failure now counts as trouble only when no stepping of the same point completes within the next lines; a test covers both cases.
 
 ## Simulation time of the drawn core
 
@@ -146,7 +154,7 @@ The start-up windows were 2.75 us, shorter than the 3 us that settle_us may reac
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow (`make crossed BENCH=name`, `benches/crossed.toml`, extracted core): ss at -40 C and 1.62 V with res and cap low, ff at 85 C and 1.62 V with res and cap high and low, and ss at 85 C and 1.98 V with res and cap high. Nothing failed.
+These runs used the circuits of commit 9e04600 (unchanged since 5a9a2b9) with the extracted core before its fingers were joined. Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow (`make crossed BENCH=name`, `benches/crossed.toml`, extracted core): ss at -40 C and 1.62 V with res and cap low, ff at 85 C and 1.62 V with res and cap high and low, and ss at 85 C and 1.98 V with res and cap high. Nothing failed.
 
 | Bench | Worst figure | Where | Limit |
 |---|---|---|---|
