@@ -10,7 +10,7 @@ BENCH ?= pm_refbuf
 
 PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all python test typical crossed signoff clean
+.PHONY: all python test typical crossed flow flow-png signoff clean
 
 all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice layout build/extracted/core_merged.spice
 
@@ -38,6 +38,14 @@ typical: all python
 # crossings of process, supply, temperature and passives beyond the signed-off corners
 crossed: all python
 	for corner in $(CROSSED); do signoff sim benches/crossed.toml $(BENCH) --corner $$corner --samples 0 || exit 1; done
+
+# the sequencer through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	PYTHONPATH=python $(PYTHON) -m shodac.flow
+
+# KLayout draws the routed sequencer from the flow's GDS into doc/
+flow-png: flow
+	GDS=build/flow/results/sky130hd/sequencer/base/6_final.gds PNG=doc/sequencer_routed.png WIDTH=600 klayout -zz -r layout/png.py
 
 signoff: all python
 	for config in signoff/shodac.toml signoff/core.toml; do signoff run $$config || exit 1; done
