@@ -10,9 +10,9 @@ BENCH ?= pm_refbuf
 
 PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all python test typical crossed signoff clean
+.PHONY: all python test typical crossed signoff clean rtl
 
-all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice layout build/extracted/core_merged.spice
+all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice build/model/shodac.vvp layout build/extracted/core_merged.spice
 
 build/rtl/sequencer_cosim.vvp: $(RTL) rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
@@ -24,6 +24,14 @@ build/rtl/sequencer.json: $(RTL) rtl/synth.tcl
 
 build/rtl/sequencer_gates.spice: build/rtl/sequencer.json python/shodac/gates.py
 	cd python && $(PYTHON) -m shodac.gates ../$< $(CELLS_HD)/spice/sky130_fd_sc_hd.spice ../$@
+
+build/model/shodac.vvp: $(RTL) model/shodac.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s shodac_model $^
+
+# self-checking testbench around the model and the reset test, RTL and gates
+rtl: build/model/shodac.vvp
+	SIGNOFF_DIR=build/rtl/bench PYTHONPATH=python $(PYTHON) -m shodac.rtl
 
 # packages that the scripts import
 python:
