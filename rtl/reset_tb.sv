@@ -54,7 +54,7 @@ module reset_tb;
     // without +power_up every flop starts unknown; RESETN is low from the start with the clock running
     initial begin
         repeat (2) @(posedge clk);
-        sampling = 1;
+        #1 sampling = 1;
         repeat (4) @(posedge clk);
         #3 resetn = 1'b1;
 
