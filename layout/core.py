@@ -88,13 +88,15 @@ def moved(pins, dx, dy, flip=False, mirror=False):
             for name, value in pins.items()}
 
 
-def mos(kind, w, l, nets, gap=0.06):
+def mos(kind, w, l, nets, gap=0.06, pads=None):
     """Diffusion strip with its gates, in local coordinates (diffusion from y = 0 to w).
 
     `nets` alternates source/drain and gate nets: [sd0, g0, sd1, g1, ..., sdN]. Every
     source/drain gets a met1 strip over the diffusion and every gate a met1 pad above it.
     Returns the drawing and its pins: (x, y) at each strip's middle and each gate pad.
-    `gap` is the least spacing from a contact to a gate."""
+    `gap` is the least spacing from a contact to a gate. `pads` {strip: y} leaves those strips
+    in li alone, with one met1 pad at y, which may lie beyond the diffusion."""
+    pads = pads or {}
     part = Drawing("mos")
     gates = nets[1::2]
     count = len(gates)
@@ -123,6 +125,13 @@ def mos(kind, w, l, nets, gap=0.06):
         for k in range(contacts):
             part.rect("licon", left, first + k * 0.34, left + 0.17, first + k * 0.34 + 0.17)
         part.rect("li", left, first - 0.08, left + 0.17, first + (contacts - 1) * 0.34 + 0.25)
+        if index in pads:
+            y = pads[index]
+            part.rect("li", left, min(y - 0.085, first - 0.08), left + 0.17, max(y + 0.085, first))
+            part.rect("mcon", left, y - 0.085, left + 0.17, y + 0.085)
+            part.rect("m1", left - 0.03, y - 0.185, left + 0.2, y + 0.185)
+            pins[f"sd{index}"] = (left + 0.085, y)
+            continue
         for k in range(cuts):
             part.rect("mcon", left, first_cut + k * 0.36, left + 0.17, first_cut + k * 0.36 + 0.17)
         low = min(first_cut - 0.06, w / 2 - 0.185)
@@ -318,9 +327,10 @@ def dac_array():
 def row(items, buses):
     """Devices left to right, diffusion from y = 0 up, gate pads below.
 
-    items: (name, kind, w, l, nets) for a transistor, (name, "ptap" or "ntap", width, height, net)
-    for a tie, or (None, "space", dx). buses: {net: y}, a met2 bus at height y over the row
-    with a via onto every strip and tie of that net. Pins are keyed "name.sd0", "name.g0", ..."""
+    items: (name, kind, w, l, nets) for a transistor, optionally with {strip: y} for strips left in
+    li with a single met1 pad, (name, "ptap" or "ntap", width, height, net) for a tie, or
+    (None, "space", dx). buses: {net: y}, a met2 bus at height y over the row with a via onto
+    every strip and tie of that net. Pins are keyed "name.sd0", "name.g0", ..."""
     part = Drawing("row")
     pins, strips, extents = {}, [], []
     x = 0.0
@@ -337,14 +347,16 @@ def row(items, buses):
             extents.append((kind, x, x + width, height))
             x += width
             continue
-        w, l, nets = item[2:]
-        device, local = mos(kind, w, l, nets)
+        w, l, nets = item[2:5]
+        pads = item[5] if len(item) > 5 else {}
+        device, local = mos(kind, w, l, nets, pads={index: w - y for index, y in pads.items()})
         part.place(device, x, w, flip=True)
         for key, value in moved(local, x, w, flip=True).items():
             if key != "size":
                 pins[f"{name}.{key}"] = value
         for index, net in enumerate(nets[0::2]):
-            strips.append((net, x + local[f"sd{index}"][0], 0, w))
+            low, high = (pads[index] - 0.25, pads[index] + 0.25) if index in pads else (0, w)
+            strips.append((net, x + local[f"sd{index}"][0], low, high))
         extents.append((kind, x, x + local["size"][0], w))
         x += local["size"][0]
 
@@ -673,7 +685,11 @@ def logic_row(cells, tracks, count, links=()):
     return part, {"width": width, "height": vdd_y, "spans": spans}
 
 
-# dac switch rows; every sharing node carries the same set, absent switches held off
+# dac switch rows; every sharing node carries the same set, absent switches held off; the node's
+# own bus runs through the diffusion, the partner's above it
+N_Y, X_Y = 1.25, 4.2
+
+
 def node_row(gates, half_only=False):
     """One sharing node's switches: transfer, ground, reference gate and half of a share switch,
     whose far side "X" is the partner node (or VSS for the off twin). The pfet well is on VREF.
@@ -683,8 +699,13 @@ def node_row(gates, half_only=False):
     p_share = dict(kind="plvt", w=3.75, l=0.35)
     p_charge = dict(kind="plvt", w=3.0, l=0.35)
 
-    def device(name, spec, nets):
-        return (name, spec["kind"], spec["w"], spec["l"], nets)
+    def device(name, spec, nets, pads=None):
+        return (name, spec["kind"], spec["w"], spec["l"], nets) + ((pads,) if pads else ())
+
+    # the share switch's strips stay in li, each node's met1 pad on its own bus, so that c1top and
+    # vdac face each other only across the gates; the partner bus runs above the diffusion
+    def share_pads(count):
+        return {index: N_Y if index % 2 == 0 else X_Y for index in range(count + 1)}
 
     def fingers(a, gate, b, count):
         return ([a, gate, b, gate] * count)[:2 * count] + [a if count % 2 == 0 else b]
@@ -697,14 +718,14 @@ def node_row(gates, half_only=False):
         left = [(None, "space", sum(item[2] if item[1] == "space" else mos(*item[1:])[1]["size"][0]
                                     for item in left))]
     items = [("tie", "ptap", 0.5, 2.5, "VSS"), space] + left
-    items += [device("share_n", n_share, fingers("N", gates["share_n"], "X", 2)), (None, "space", 1.0),
-              ("well0", "ntap", 0.5, 3.75, "V"), space,
-              device("share_p", p_share, fingers("N", gates["share_p"], "X", 4)), space]
+    items += [device("share_n", n_share, fingers("N", gates["share_n"], "X", 2), share_pads(2)),
+              (None, "space", 1.0), ("well0", "ntap", 0.5, 3.75, "V"), space,
+              device("share_p", p_share, fingers("N", gates["share_p"], "X", 4), share_pads(4)), space]
     if not half_only:
         items += [device("charge_p1", p_charge, fingers("V", gates["charge_p"], "N", 4)), space,
                   device("charge_p2", p_charge, fingers("N", gates["charge_p"], "V", 4)), space,
                   ("well", "ntap", 0.5, 3.75, "V")]
-    return row(items, {"VSS": 0.45, "V": 0.45, "N": 1.25, "T": 2.05, "X": 2.05})
+    return row(items, {"VSS": 0.45, "V": 0.45, "N": N_Y, "T": 2.05, "X": X_Y})
 
 
 def channel(top, pins, devices, y0, tracks, risers, ties):
@@ -787,6 +808,7 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
     jumper(pins["C"]["share_p.sd1"][0], pins["C"]["bus.N"][1], pins["D"]["bus.X"][1])
     for node, far in (("C", "bus.X"), ("D", "bus.N")):
         x, y = pins[node][far]
+        top.wire("m1", [pins[node]["tie.sd0"], (pins[node]["tie.sd0"][0], y)], 0.26)
         top.wire("m2", [(pins[node]["tie.sd0"][0], y), (x, y)], 0.32)
         top.via(pins[node]["tie.sd0"][0], y, "m1", "m2")
     for node in "AC":
@@ -816,6 +838,15 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
     for node, side in (("A", 1), ("C", -1)):
         y = pins[node]["bus.N"][1]
         top.wire("m3", [(106.5, y), (106.5, y + side * TRIM[node])], 0.5)
+
+    # the share switch's source-drain coupling acts as if moved from C2 to C1, so vdac carries
+    # twice that coupling more to ground, on a met3 plate over a VSS met2 plate above the rows
+    x, y = pins["A"]["bus.X.right"]
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, BALANCE_Y + 0.5)], 0.5)
+    top.rect("m3", x - 0.25, BALANCE_Y, x + BALANCE_LENGTH, BALANCE_Y + BALANCE_HEIGHT)
+    top.rect("m2", x - 0.75, BALANCE_Y - 0.5, riser_x["VSS"] + 0.25, BALANCE_Y + BALANCE_HEIGHT + 0.5)
+    top.via(riser_x["VSS"], BALANCE_Y, "m2", "m3")
 
     # bottom-plate switches
     bottom_rows = {
@@ -854,6 +885,7 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
 
     # risers through the channel tracks of their net and on to the caller's ends
     ends = {net: list(extra) for net, extra in riser_ends.items()}
+    ends["VSS"].append(BALANCE_Y)
     for name in ("A", "B", "C", "D", "top", "bottom"):
         for net, index in NODE_TRACKS[name].items():
             ends[net].append(ROW_Y[name] - 1.0 - 0.46 * index)
@@ -862,10 +894,13 @@ def dac_switches(top, lanes, bottoms, riser_x, riser_ends, vref_bottom):
     return pins
 
 
+# balance plate on vdac, sized from the extracted coupling
+BALANCE_Y, BALANCE_LENGTH, BALANCE_HEIGHT = 53.0, 11.5, 3.0
+
 # lane trims in um, set from the extracted capacitances: the vdac lane has no jog, so a stub up and
 # down from it makes up the length; the c1top and cdtop jogs run on past their rows
 STUB_X = 107.4
-TRIM = {"A": 1.5, "B": 3.0, "C": 0.5}
+TRIM = {"A": 1.5, "B": 2.3, "C": 4.6}
 
 
 # phase logic of cells/dac.spice and the hold's track logic, one list per row: phases, delay chains

@@ -23,18 +23,34 @@ def test_known_totals(monkeypatch, capsys):
     assert figures["c1_ff"] == pytest.approx(7.5, abs=1e-4)
     assert figures["vdac_ff"] == pytest.approx(7.2, abs=1e-4)
     assert figures["cd_ff"] == pytest.approx(7.4, abs=1e-4)
-    assert figures["difference_ff"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["coupling_ff"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["vdac_effective_ff"] == pytest.approx(3.2, abs=1e-4)
+    assert figures["difference_ff"] == pytest.approx(4.3, abs=1e-4)
 
 
-@pytest.mark.parametrize("first, second", [("xdac_c1top", "xdac_vdac"), ("xdac_vdac", "xdac_cdtop")])
-def test_largest_difference_in_either_order(monkeypatch, capsys, tmp_path, first, second):
+# swapped names: (c1, vdac, cd, coupling between the new c1top and vdac, difference)
+@pytest.mark.parametrize("first, second, expected", [
+    ("xdac_c1top", "xdac_vdac", (7.2, 7.5, 7.4, 2.0, 3.9)),
+    ("xdac_vdac", "xdac_cdtop", (7.5, 7.4, 7.2, 0.5, 1.1)),
+])
+def test_largest_difference_in_either_order(monkeypatch, capsys, tmp_path, first, second, expected):
     text = (CASES / "sharing_known.spice").read_text()
     swapped = text.replace(first, "@").replace(second, first).replace("@", second)
     (tmp_path / "swapped.spice").write_text(swapped)
     code, figures = run(monkeypatch, capsys, tmp_path / "swapped.spice")
     assert code == 0
-    assert figures["difference_ff"] == pytest.approx(0.3, abs=1e-4)
-    assert sorted((figures["c1_ff"], figures["vdac_ff"], figures["cd_ff"])) == pytest.approx([7.2, 7.4, 7.5])
+    names = ("c1_ff", "vdac_ff", "cd_ff", "coupling_ff", "difference_ff")
+    assert [figures[name] for name in names] == pytest.approx(list(expected), abs=1e-4)
+
+
+def test_balanced_nodes(monkeypatch, capsys, tmp_path):
+    lines = ["C0 xdac_c1top VSS 5f", "C1 xdac_c1top xdac_vdac 1f", "C2 xdac_vdac VSS 7f",
+             "C3 xdac_cdtop VSS 6f"]
+    (tmp_path / "balanced.spice").write_text("\n".join(lines) + "\n")
+    code, figures = run(monkeypatch, capsys, tmp_path / "balanced.spice")
+    assert code == 0
+    assert figures["vdac_effective_ff"] == pytest.approx(6.0, abs=1e-4)
+    assert figures["difference_ff"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_spice_suffixes():

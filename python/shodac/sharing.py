@@ -1,6 +1,9 @@
 """Extracted wiring capacitance of the three sharing nodes of the DAC (C1 top, vdac, Cd top).
 
-Only capacitor elements count; the switches' junctions are in their device models."""
+Only capacitor elements count; the switches' junctions are in their device models. The share
+switch's own coupling from c1top to vdac kicks the floating vdac whenever C1 is discharged and
+charged, which acts as if that capacitance were moved from C2 to C1, so vdac is compared with
+c1top after twice the coupling is taken off its total."""
 import os
 import sys
 
@@ -48,18 +51,33 @@ def node_capacitance(lines, nodes):
     return totals
 
 
+def coupling(lines, first, second):
+    """Sum of the capacitors between two nodes, in farads."""
+    total = 0.0
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "cC" and {fields[1], fields[2]} == {first, second}:
+            total += value(fields[3])
+    return total
+
+
 def main():
     path = os.environ.get("SIGNOFF_NETLIST", "")
     try:
         with open(path) as netlist:
-            totals = node_capacitance(netlist.readlines(), NODES.values())
+            lines = netlist.readlines()
+        totals = node_capacitance(lines, NODES.values())
+        shared = coupling(lines, NODES["c1_ff"], NODES["vdac_ff"])
     except (OSError, ValueError) as problem:
         print(f"Error: {problem}", file=sys.stderr)
         return 1
     figures = {name: totals[node] * 1e15 for name, node in NODES.items()}
     for name, femtofarads in figures.items():
         print(f"{name} = {femtofarads:.4f}")
-    print(f"difference_ff = {max(figures.values()) - min(figures.values()):.4f}")
+    effective = dict(figures, vdac_ff=figures["vdac_ff"] - 2 * shared * 1e15)
+    print(f"coupling_ff = {shared * 1e15:.4f}")
+    print(f"vdac_effective_ff = {effective['vdac_ff']:.4f}")
+    print(f"difference_ff = {max(effective.values()) - min(effective.values()):.4f}")
     return 0
 
 

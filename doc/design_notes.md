@@ -170,4 +170,6 @@ The same benches on the schematic core before the offset taps and the drawn core
 
 The first dnl run on the extracted core read 6.9 LSB at tt_027C_1v80 with mismatch off, against 0.06 LSB on the schematic, and 6.2 to 7.3 LSB on every mismatch sample. The one-hot weights grow by 2.0135 a bit instead of 2, which is a ratio error of 1.35 % per share. The extracted netlist holds 7.3 fF between c1top and vdac, mostly the interdigitated drain and source strips of the share switch halves and the partner bus that runs beside each node bus in the switch rows. A coupling capacitance Cc between the two nodes stores no charge across a share, because the share shorts it, but while C1 is discharged and recharged in phi1 it moves charge onto the floating C2 node. At the next share C1 then acts as C1 + Cc and C2 as C2 - Cc, a ratio error of 2 Cc / Cu (1.46 %), and the MSB weight comes out 6 to 8 LSB too large. The sharing_nodes row compares only each node's total capacitance, so it did not see this.
 
-The coupling must come down to about 0.1 fF (about 0.9 LSB a femtofarad at the MSB): the share switch drawn with its two terminals apart (drain and source strips of each node on their own side, met2 buses with a shield between them), or a smaller share switch. The extracted dnl bench and a coupling figure in the sharing bench are the checks. Until then the dnl rows are open.
+The partner bus was moved above the diffusion and the share switch's drain and source strips were left in li with one met1 pad each, on their own node's bus. That took the coupling to 3.4 fF and the dnl reading at tt_027C_1v80 to 3.04 LSB, 0.9 LSB a femtofarad as expected. Extracting single devices in Magic showed what remains. The li strips of a switch finger face each other across the gate with about 0.064 fF a micrometre of nfet width and 0.045 fF a micrometre of lvt pfet width, so the 10 um nfet and 30 um pfet of the share switch hold about 2 fF between their terminals however they are folded. Wider spacing between the strips and the gate saved 0.4 fF only. Shielding the array's stub crossings with a met3 plate over met2 lanes saved 0.02 fF, so it was not kept. The switch cannot shrink, because it must settle the share within phi2 at ss_m40C_1v62.
+
+The coupling is therefore balanced rather than removed. Since it acts as Cc moved from C2 to C1, vdac carries 2 Cc more capacitance to ground than c1top, on a met3 plate over a VSS met2 plate above the switch rows (11.5 by 3 um), with the lane stubs retuned. Both the coupling and the plate are wiring that Magic extracts, so the balance holds at every corner of the simulation. The sharing bench now prints the coupling and compares c1top with vdac less twice the coupling (coupling 3.37 fF, effective difference 0.05 fF). The dnl bench then read 0.019 LSB at tt_027C_1v80 with mismatch off (`signoff sim signoff/shodac.toml dnl --corner tt_027C_1v80 --samples 0`, extracted core).
