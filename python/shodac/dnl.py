@@ -15,16 +15,10 @@ def vdac_node(corner):
     return "xcore.xdac_vdac" if "xdac_vdac" in text else "xcore.xdac.vdac"
 
 
-def mismatch_sample(corner):
-    return "MC_MM_SWITCH=1" in corner.header.read_text().replace(" ", "")
-
-
 def tolerance(corner):
-    """The corners judge the systematic DNL against its 0.2 LSB budget, which needs reltol 1e-4.
-    A mismatch sample reads the random DNL of 0.3 to 0.7 LSB, where the default tolerance adds about
-    0.05 LSB of numerical error and halves the run time."""
-    if mismatch_sample(corner):
-        return "* mismatch sample: default tolerance"
+    """Every run, mismatch sample or corner, needs reltol 1e-4: at the default tolerance the
+    Newton error of the nodes charged to VREF, about 1e-3 of VREF, reaches vdac through the shares
+    and read up to 1.1 LSB on a sample whose DNL is 0.04 LSB."""
     return "* sub-LSB readings need a tighter tolerance than the default\n.option reltol=1e-4"
 
 

@@ -173,3 +173,8 @@ The first dnl run on the extracted core read 6.9 LSB at tt_027C_1v80 with mismat
 The partner bus was moved above the diffusion and the share switch's drain and source strips were left in li with one met1 pad each, on their own node's bus. That took the coupling to 3.4 fF and the dnl reading at tt_027C_1v80 to 3.04 LSB, 0.9 LSB a femtofarad as expected. Extracting single devices in Magic showed what remains. The li strips of a switch finger face each other across the gate with about 0.064 fF a micrometre of nfet width and 0.045 fF a micrometre of lvt pfet width, so the 10 um nfet and 30 um pfet of the share switch hold about 2 fF between their terminals however they are folded. Wider spacing between the strips and the gate saved 0.4 fF only. Shielding the array's stub crossings with a met3 plate over met2 lanes saved 0.02 fF, so it was not kept. The switch cannot shrink, because it must settle the share within phi2 at ss_m40C_1v62.
 
 The coupling is therefore balanced rather than removed. Since it acts as Cc moved from C2 to C1, vdac carries 2 Cc more capacitance to ground than c1top, on a met3 plate over a VSS met2 plate above the switch rows (11.5 by 3 um), with the lane stubs retuned. Both the coupling and the plate are wiring that Magic extracts, so the balance holds at every corner of the simulation. The sharing bench now prints the coupling and compares c1top with vdac less twice the coupling (coupling 3.37 fF, effective difference 0.05 fF). The dnl bench then read 0.019 LSB at tt_027C_1v80 with mismatch off (`signoff sim signoff/shodac.toml dnl --corner tt_027C_1v80 --samples 0`, extracted core).
+
+## Tolerance of the dnl samples
+
+The mismatch samples of the dnl bench ran at the default reltol of 1e-3 to save time. On the balanced layout they read 0.10 to 1.13 LSB on the first ten samples, while the corners, at reltol 1e-4, read 0.02 to 0.08 LSB. Sample 4 (1.13 LSB) read 0.043 LSB when its deck was run again at reltol 1e-4. The error comes from the nodes that are charged to VREF: Newton's tolerance leaves them about 1e-3 of VREF off when their switch opens, and the shares carry that into vdac, so it is not a small share of each reading but up to a whole LSB. Every dnl run now uses reltol 1e-4, which takes about 2.3 times as long (7.1 against 3.1 CPU-minutes a sample at tt). The random DNL that the earlier schematic samples showed (0.3 to 0.7 LSB) was most likely the same numerical error.
+
