@@ -10,7 +10,7 @@ BENCH ?= pm_refbuf
 
 PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all python test typical crossed flow flow-png rtl signoff clean
+.PHONY: all python test typical crossed flow flow-png rtl plots signoff clean
 
 all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice build/model/shodac.vvp layout build/extracted/core_merged.spice
 
@@ -77,3 +77,8 @@ build/extracted/core_merged.spice: build/layout/core.gds python/shodac/merge.py
 
 layout-png: layout
 	GDS=build/layout/core.gds PNG=doc/core_layout.png klayout -zz -r layout/png.py
+
+# datasheet plots from the run folders of the last `signoff run signoff/shodac.toml`
+plots:
+	$(PIP_INSTALL) matplotlib
+	PYTHONPATH=python $(PYTHON) -m shodac.plots build/signoff/shodac/spec doc
