@@ -57,3 +57,28 @@ def test_trim_search_confirms_again_when_the_first_choice_is_far_off(monkeypatch
     monkeypatch.setattr(modulator, "read_codes", misleading)
     modulator.trim_search(None)
     assert len(runs) == 3
+
+
+def test_low_pa_reading_is_the_last_update_after_the_step(monkeypatch):
+    captured = {}
+
+    def fake_deck(corner, title, **options):
+        captured.update(options)
+        return ""
+
+    def fake_simulate(corner, name, text):
+        names = [item[0] for item in (*captured["averages"], *captured["ripples"])]
+        return {name: 0.001 * (index + 1) for index, name in enumerate(names)}
+
+    monkeypatch.setattr(modulator, "deck", fake_deck)
+    monkeypatch.setattr(modulator, "simulate", fake_simulate)
+    currents, _, low_pa = modulator.read_codes(None, "corner", [(1023, 6)], 8, 16, at_trim_point=False,
+                                               low_pa_updates=3)
+    high_window = captured["averages"][0]
+    low_window = captured["averages"][1]
+    assert low_window[0] == "pa_low"
+    # the node falls right after the last 1.0 V window, and the third update after it is read
+    assert captured["pa"].startswith(f"pwl(0 1.0 {high_window[2]:.3f}n 1.0")
+    assert low_window[1:] == pytest.approx(modulator.held(6 + 3 - 1))
+    assert captured["stop_ns"] == pytest.approx(low_window[2] + 1.0)
+    assert currents == {1023: pytest.approx(1.0)} and low_pa == pytest.approx(2.0)

@@ -1,7 +1,7 @@
 from . import bench, linearity, modulator, trim
 
 HOLD_UPDATES = 6
-LOW_PA_UPDATES = 4
+LOW_PA_UPDATES = 3
 
 
 def at_trim_point(corner):
