@@ -178,3 +178,13 @@ The coupling is therefore balanced rather than removed. Since it acts as Cc move
 
 The mismatch samples of the dnl bench ran at the default reltol of 1e-3 to save time. On the balanced layout they read 0.10 to 1.13 LSB on the first ten samples, while the corners, at reltol 1e-4, read 0.02 to 0.08 LSB. Sample 4 (1.13 LSB) read 0.043 LSB when its deck was run again at reltol 1e-4. The error comes from the nodes that are charged to VREF: Newton's tolerance leaves them about 1e-3 of VREF off when their switch opens, and the shares carry that into vdac, so it is not a small share of each reading but up to a whole LSB. Every dnl run now uses reltol 1e-4, which takes about 2.3 times as long (7.1 against 3.1 CPU-minutes a sample at tt). The random DNL that the earlier schematic samples showed (0.3 to 0.7 LSB) was most likely the same numerical error.
 
+## Where the simulation time goes
+
+The time points of a modulator run sit in the first 5 ns after each clock edge, at steps of 0.05 to 0.2 ns. The PA model does not set the step: without its two inductors (a diagnostic deck only) the accepted and rejected points were the same. A 5 ns maximum step saved 3 % of the points and moved a reading by 0.0045 mA, and Gear integration took 46 % more points, so neither was kept. The static VCM tap multiplexer of the bias cell, 62 pass nfets and 20 inverter devices, adds 450 of the 2098 circuit equations and costs about 42 % of every modulator and dnl run at the same time points (50.6 against 30.0 CPU-s for 530 ns of the trim deck with the tree replaced by a resistor in a diagnostic copy). A pedestal trim with fewer devices, such as a 5-bit current into R_cm, is the next step for the CI time. At reltol 1e-4, loosening trtol from 7 to 70 moved the dnl reading at tt from 0.019 to 0.234 LSB, so the dnl readings need both the tight tolerance and the default step control.
+
+The start-up bench releases RESETN while VREF is still about 2.7 % low and rising with a time constant near 1 us, which is why settle_us is 1.61 us after the first release and 0.87 us after the restart. The 5 us wait after power-up therefore stays. The full scale at 0.4 V is read on the third update after the PA step, which agrees with the fourth within 0.002 mA at all three corners. The trim readings keep their updates: code 0 from `.ic` still moves 0.024 mA between its second and third update, code 128 needs four after its step and code 1023 five.
+
+## Integrator amplifier, second attempt at 1 mV
+
+The kit models mismatch as a threshold shift alone, with 10.89 mV um for pfet_01v8_lvt, 5.456 for nfet_01v8_lvt and 3.356 for nfet_01v8, so the 40 um2 amplifier read 2.62 mV at one sigma on the schematic and 2.14 mV on the drawn core (30 samples of a new operating-point deck). A second cut with a 480/1 lvt pair, regular-Vt 12/2 loads, a 2.6 pF Miller capacitor and a 2.6 kohm nulling resistor read 0.835 mV (schematic) and 0.901 mV (drawn), with margins of 64 to 87 degrees and function, INL and ripple at tt of 3.37 %, 0.17 % and 0.12 % on the drawn core. Its loop crosses over at 14 to 18 MHz instead of 45 to 53 MHz, because the pair's 0.8 pF of gate brings the mirror pole down to 54 to 68 MHz, and that is far from the 80 MHz that lets the transfer settle within phi2. INL at tt rose from 0.06 % to 0.18 %, which points at the slower transfer, and the core-alone deck lost its operating point at ss_m40C_1v62. The cut was not taken into the design because only tt had been run on the whole modulator. The next attempt keeps the transfer speed: a larger tail current for the larger pair, or the offset taken out by the trim range instead of the amplifier (a wider tap range).
+
