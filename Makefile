@@ -10,7 +10,7 @@ BENCH ?= pm_refbuf
 
 PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all python test typical crossed signoff clean
+.PHONY: all python test typical crossed signoff clean model-linearity model-tone
 
 all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice layout build/extracted/core_merged.spice
 
@@ -61,3 +61,19 @@ build/extracted/core_merged.spice: build/layout/core.gds python/shodac/merge.py
 
 layout-png: layout
 	GDS=build/layout/core.gds PNG=doc/core_layout.png klayout -zz -r layout/png.py
+
+# long records on the model, with the parameters that the model bench fits at typical
+MODEL_RUN := build/signoff/shodac.sim.model/spec/model/tt_027C_1v80
+
+build/model/typical.par: cells/bias.spice cells/refbuf.spice cells/vtoi.spice cells/core.spice cells/dac.spice \
+		cells/integrator.spice cells/hold.spice build/extracted/core_merged.spice python/shodac/model.py \
+		python/shodac/fit.py | all python
+	signoff sim signoff/shodac.toml model --corner tt_027C_1v80 --samples 0
+	mkdir -p $(@D)
+	cp $(MODEL_RUN)/model.par $@
+
+model-linearity: build/model/typical.par
+	PYTHONPATH=python $(PYTHON) -m shodac.model linearity $< build/model/linearity.csv
+
+model-tone: build/model/typical.par
+	PYTHONPATH=python $(PYTHON) -m shodac.model tone $< build/model/tone.csv
