@@ -16,7 +16,8 @@ FULL_SCALE_A = 20e-3
 # turns, so that vint steps both ways and the integrator's pole can be told from its gain
 CORE_CODES = [0, 0, 512, 1, 256, 2, 128, 4, 64, 8, 32, 16]
 
-VTOI_SWEEP = (0.28, 0.42, 0.25e-3)
+# every point of the sweep needs gmin stepping, so the points are few
+VTOI_SWEEP = (0.30, 0.42, 2e-3)
 VTOI_RANGE_A = (0.5e-3, 20e-3)
 CROSSOVER_POINT_A = 2e-3
 
