@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// +codes=FILE holds one code per update; +means=FILE gets the mean output current of each update,
-// taken over the same window as the transistor benches (phi2 of clock 1 of the next update onwards)
 module bench_tb;
 
     localparam real CLOCK_NS = 1000.0 / 48.0;
@@ -27,7 +25,7 @@ module bench_tb;
 
     shodac_model dut (.clk, .resetn, .code, .trim, .offset, .iout);
 
-    // settings
+    // plusargs and the code of each update
     initial begin
         int file, value, trim_code, offset_code;
         if (!$value$plusargs("codes=%s", codes_file)) $fatal(1, "no +codes=FILE");
@@ -77,7 +75,8 @@ module bench_tb;
         end
     end
 
-    // mean over each update's window
+    // mean output current of each update, over the window that the transistor benches read:
+    // from phi2 of clock 1 of the next update, while vout shows this update's transfer
     initial begin
         real first, stop, time_now;
         int window, file;

@@ -12,12 +12,13 @@ OFFSET_CODE = trim.DEFAULT_OFFSET
 SECOND_OFFSET_CODE = 24
 FULL_SCALE_A = 20e-3
 
-# the core run: the settling update, code 0, then the one-hot codes with large and small ones taking
-# turns, so that vint steps both ways and the integrator's pole can be told from its gain
-CORE_CODES = [0, 0, 512, 1, 256, 2, 128, 4, 64, 8, 32, 16]
+# the core run: the settling update, code 0 and the one-hot codes in the dnl bench's order, then code 0
+# again. The fall from code 512 tells the integrator's pole from its gain, which the doubling codes alone
+# cannot, because vint then grows in proportion to vdac.
+CORE_CODES = [0, 0] + [1 << bit for bit in range(bench.CODE_BITS)] + [0]
 
-# every point of the sweep needs gmin stepping, so the points are few
-VTOI_SWEEP = (0.30, 0.42, 2e-3)
+# vout about VCM; every point of the sweep needs gmin stepping, so the points are few
+VTOI_SWEEP = (-0.01, 0.13, 2e-3)
 VTOI_RANGE_A = (0.5e-3, 20e-3)
 CROSSOVER_POINT_A = 2e-3
 
@@ -100,8 +101,7 @@ def core(corner, vref):
     vout = np.array(bench.need(figures, *[f"vout{update}" for update in range(1, last)]))
     (vcm,) = bench.need(figures, "vcm_mean")
 
-    codes = CORE_CODES[1:]
-    one_hot = [vdac[codes.index(1 << bit)] for bit in range(bench.CODE_BITS)]
+    one_hot = [vdac[CORE_CODES.index(1 << bit) - 1] for bit in range(bench.CODE_BITS)]
     dac_zero, weights = fit.dac(vdac[0], one_hot, vref)
     # vint of update u + 1 is the result of the transfer of update u
     pole, gain, offset = fit.integrator(vint[1:last] - vcm, vdac[:-1], vint[2:] - vcm)
@@ -111,9 +111,9 @@ def core(corner, vref):
     return parameters
 
 
-def vtoi_static(corner):
+def vtoi_static(corner, vcm):
     """iout against vout over the loop's range, from a .dc sweep of the vtoi cell on the bias cell."""
-    start, stop, step = VTOI_SWEEP
+    start, stop, step = [round(vcm + VTOI_SWEEP[0], 4), round(vcm + VTOI_SWEEP[1], 4), VTOI_SWEEP[2]]
     text = f"""vtoi static transfer at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
@@ -202,7 +202,7 @@ def parameter_text(parameters, corner_name):
 def block_parameters(corner):
     parameters = levels(corner)
     parameters.update(core(corner, parameters["vref"]))
-    parameters.update(vtoi_static(corner))
+    parameters.update(vtoi_static(corner, parameters["vcm"]))
     parameters.update(vtoi_loop(corner))
     return parameters
 
