@@ -12,10 +12,11 @@ OFFSET_CODE = trim.DEFAULT_OFFSET
 SECOND_OFFSET_CODE = 24
 FULL_SCALE_A = 20e-3
 
-# the core run: the settling update, code 0 and the one-hot codes in the dnl bench's order, then code 0
-# again. The fall from code 512 tells the integrator's pole from its gain, which the doubling codes alone
-# cannot, because vint then grows in proportion to vdac.
-CORE_CODES = [0, 0] + [1 << bit for bit in range(bench.CODE_BITS)] + [0]
+# the core run: the settling update, code 0, two full-scale updates, then the one-hot codes in the dnl
+# bench's order. The fall from full scale tells the integrator's pole from its gain, which the doubling
+# codes alone cannot, because vint then grows in proportion to vdac. Full scale spans vint's whole range,
+# over which the integrator is not quite linear at ss_m40C_1v62.
+CORE_CODES = [0, 0, 1023, 1023] + [1 << bit for bit in range(bench.CODE_BITS)]
 
 # vout about VCM; every point of the sweep needs gmin stepping, so the points are few
 VTOI_SWEEP = (-0.01, 0.13, 2e-3)
@@ -23,8 +24,9 @@ VTOI_RANGE_A = (0.5e-3, 20e-3)
 CROSSOVER_POINT_A = 2e-3
 
 COMPARE_CODES = [128, 320, 512, 704, 1023]
-FIRST_UPDATES = 2
-HOLD_UPDATES = 3
+# three updates a code: the first update after reset converts before VREF has settled, and the hold's
+# tracking lag, which the model leaves out, is then below 0.05 mA
+UPDATES_PER_CODE = 3
 # the model starts from its own reset state, so it converts the first code this much longer
 MODEL_LEAD_UPDATES = 16
 
@@ -65,20 +67,18 @@ def holding(update):
 
 
 def core(corner, vref):
-    """The dac, integrator and hold from one run of the dnl bench's deck at the default tolerance:
-    dac_zero and the weights from vdac in phi1 of clock 11, the integrator and the hold from the
-    mean of vint while tracked and of vout while held."""
+    """The dac, integrator and hold from one run of the dnl bench's deck, at its tolerance for the
+    corners: dac_zero and the weights from vdac in phi1 of clock 11, the integrator and the hold from
+    the mean of vint while tracked and of vout while held. The default tolerance put the LSB weight
+    0.38 mV low at ff_085C_1v98, half its size."""
     schedule = [(0.0, CORE_CODES[0])]
     samples = []
     for update, code in enumerate(CORE_CODES):
         if update:
             schedule.append((bench.latch(update) - bench.UPDATE_NS / 2, code))
             samples.append((f"vdac{update}", dnl.read_time(update)))
-    text = dnl.deck(corner, f"core one-hot codes at {corner.name}", schedule, samples)
+    text = dnl.deck(corner, f"core steps and one-hot codes at {corner.name}", schedule, samples)
 
-    tight = dnl.tolerance(corner)
-    if "reltol" in tight:
-        text = text.replace(tight, "* the default tolerance reads vdac within about 1 mV")
     last = len(CORE_CODES) - 1
     # the run stops in clock 11 of the last update, so that update has no hold reading
     extra = [f"meas tran vint{update} avg v(vint) from={tracking(update)[0]:.4f}n to={tracking(update)[1]:.4f}n"
@@ -241,7 +241,7 @@ def run_model(folder, name, codes, parameter_file, gain_code=GAIN_CODE, offset_c
 
 
 def sequence():
-    return [(code, FIRST_UPDATES if not index else HOLD_UPDATES) for index, code in enumerate(COMPARE_CODES)]
+    return [(code, UPDATES_PER_CODE) for code in COMPARE_CODES]
 
 
 def model_codes(steps, lead):
