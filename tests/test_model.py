@@ -37,6 +37,14 @@ def test_testbench_refuses_a_code_out_of_range(tmp_path):
         standin(tmp_path, [0, 1024, 5])
 
 
+def test_model_runs_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "records").mkdir()
+    model.compile_model(pathlib.Path("records"), STANDIN)
+    means = model.run_model(pathlib.Path("records"), "run", [5, 6, 7], pathlib.Path("unused.par"))
+    assert means.size == 3
+
+
 def test_run_without_a_compiled_model_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         model.run_model(tmp_path, "run", [0, 1], tmp_path / "unused.par")

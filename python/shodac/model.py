@@ -208,7 +208,7 @@ def block_parameters(corner):
 
 
 def compile_model(folder, sources=None, defines=()):
-    target = folder / "model.vvp"
+    target = pathlib.Path(folder).resolve() / "model.vvp"
     files = [str(bench.ROOT / source) for source in SOURCES] if sources is None else [str(path) for path in sources]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [f"-D{name}" for name in defines] + files,
                           capture_output=True, text=True)
@@ -219,6 +219,7 @@ def compile_model(folder, sources=None, defines=()):
 
 def run_model(folder, name, codes, parameter_file, gain_code=GAIN_CODE, offset_code=OFFSET_CODE):
     """Mean output current in amperes over each update's window, one code per update."""
+    folder = pathlib.Path(folder).resolve()
     compiled = folder / "model.vvp"
     if not compiled.is_file():
         raise bench.BenchError(f"{compiled} is missing; compile the model first")
