@@ -82,6 +82,7 @@ layout-png: layout
 plots:
 	$(PIP_INSTALL) matplotlib
 	PYTHONPATH=python $(PYTHON) -m shodac.plots build/signoff/shodac/spec doc
+
 # long records on the model, with the parameters that the model bench fits at typical
 MODEL_RUN := build/signoff/shodac.sim.model/spec/model/tt_027C_1v80
 
