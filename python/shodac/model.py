@@ -292,8 +292,10 @@ def linearity_record(parameter_file, table):
     """Every code from 0 to 1023 on the model, each held long enough to settle."""
     folder = table.parent
     compile_model(folder)
-    codes = np.repeat(np.arange(fit.CODES), RAMP_UPDATES)
-    currents = run_model(folder, "ramp", codes, parameter_file.resolve())[RAMP_UPDATES - 1::RAMP_UPDATES]
+    # code 0 first settles from the model's reset state, as in the comparison
+    codes = np.concatenate([np.zeros(MODEL_LEAD_UPDATES, dtype=int), np.repeat(np.arange(fit.CODES), RAMP_UPDATES)])
+    means = run_model(folder, "ramp", codes, parameter_file.resolve())
+    currents = means[MODEL_LEAD_UPDATES + RAMP_UPDATES - 1::RAMP_UPDATES]
     inl, dnl = fit.code_linearity(currents)
     lsb_pct = (currents[-1] - currents[0]) / (fit.CODES - 1) / FULL_SCALE_A * 100
     rows = np.column_stack([np.arange(fit.CODES), currents * 1e3, inl, np.append(np.nan, dnl)])
