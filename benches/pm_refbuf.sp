@@ -53,6 +53,7 @@ let loop = (gain_v * gain_i - 1) / (gain_v + gain_i + 2)
 * first unity crossing, with the phase interpolated in log frequency
 let magnitude = mag(loop)
 let phase = cph(loop) * 180 / pi
+wrdata loop.txt magnitude phase
 let freq = real(frequency)
 let count = length(magnitude)
 let k = 1

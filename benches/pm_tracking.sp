@@ -222,6 +222,7 @@ let d = {$current_plot}.v(vint)
 let loop = (b*c - a*d - b)/(1 + b + a*d - b*c)
 let gain = abs(loop)
 let phase = 180/pi*cph(loop)
+wrdata loop.txt gain phase
 let freq = real({$current_plot}.frequency)
 
 * first unity crossing on a log frequency axis

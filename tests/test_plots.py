@@ -38,3 +38,17 @@ def test_bit_dnl_known_and_missing():
     assert list(plots.bit_dnl("\n".join(lines))) == pytest.approx([bit / 100 for bit in range(10)])
     with pytest.raises(ValueError):
         plots.bit_dnl("\n".join(lines[:9]))
+
+
+def test_loop_data_known_and_garbled(tmp_path):
+    rows = [f"{f:g} {g:g} {f:g} {-90 - k:g}" for k, (f, g) in enumerate((10.0 ** (3 + k / 4), 1000 / 10 ** (k / 4))
+                                                                          for k in range(12))]
+    path = tmp_path / "loop.txt"
+    path.write_text("\n".join(rows) + "\n")
+    frequency, gain_db, phase = plots.loop_data(path)
+    assert frequency[0] == pytest.approx(1e3)
+    assert gain_db[0] == pytest.approx(60)
+    assert phase[3] == pytest.approx(-93)
+    path.write_text("1 2\n")
+    with pytest.raises(ValueError):
+        plots.loop_data(path)

@@ -35,6 +35,16 @@ def inl_curve(codes, currents):
     return (currents - line) / linearity.FULL_SCALE_MA * 100
 
 
+def loop_data(path):
+    """Frequency, gain in dB and phase in degrees from a deck's `wrdata loop.txt gain phase`."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < 4:
+        raise ValueError(f"{path} holds no loop sweep")
+    if np.any(data[:, 1] <= 0):
+        raise ValueError(f"{path} holds a loop gain that is not positive")
+    return data[:, 0], 20 * np.log10(data[:, 1]), data[:, 3]
+
+
 def log_of(runs, bench, corner):
     path = runs / bench / corner / "command.log"
     if not path.exists():
@@ -83,6 +93,22 @@ def main(argv):
     axis.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "settling.png")
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6.0, 4.2), dpi=100)
+    for bench, label in (("pm_refbuf", "reference buffer"), ("pm_integrator", "integrator, transfer"),
+                         ("pm_tracking", "integrator, tracking")):
+        path = runs / bench / CORNERS[0] / "loop.txt"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing: run the sign-off first")
+        frequency, gain_db, phase = loop_data(path)
+        upper.semilogx(frequency, gain_db, label=label)
+        lower.semilogx(frequency, phase, label=label)
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set(ylabel="loop gain (dB)", title=f"loop gains at {CORNERS[0]}")
+    lower.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+    upper.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "loops.png")
     return 0
 
 
