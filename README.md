@@ -34,6 +34,7 @@ RESETN low holds the code register at zero while the sequence keeps running, so 
 | vtoi | `cells/vtoi.spice` | VDD VSS VINT FB SENSE IOUT PGND IB | two-stage Miller OTA with a matched level-shift copy on its reference input, nfet_01v8 finger array, Rsense |
 | sequencer | `rtl/sequencer.sv` | CLK RESETN CODE[9:0] BIT SHARE XFER RST | 12-clock update, runs in ngspice through d_cosim and, for the supply-current bench, as kit cells |
 | shodac | `cells/shodac.spice` | VDD VSS PGND CLK RESETN CODE0..9 TRIM0..3 OFFSET0..4 IREF IOUT | the whole modulator, loop-break pairs joined |
+| model | `model/shodac.sv` | clk resetn code[9:0] trim[3:0] offset[4:0], real iout | real-number model of the whole modulator around the sequencer, parameters read from a file |
 
 The core is drawn by `layout/core.py` (gdstk), clean in Magic DRC and netgen LVS, and every bench of the modulator simulates its extracted netlist (capacitance only). `doc/core_layout.png` shows it.
 
@@ -41,62 +42,65 @@ The core is drawn by `layout/core.py` (gdstk), clean in Magic DRC and netgen LVS
 
 ## Results
 
-Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 9e04600. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. That run ended SIGNOFF FAIL because its `signoff/pending` did not yet list the three rows that missed (dnl, dnl_corners, error_mismatch). They are listed now, with their causes, together with the rows whose benches are not built yet, and the stretch rows gate nothing. Both dnl rows miss because the drawn share switch couples the C1 and C2 top plates by 7.3 fF; the schematic reads 0.05 to 0.08 LSB.
+`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 268dc5a. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. The run ended SIGNOFF OPEN: the error on mismatch misses on one sample of ten, and the untrimmed full-scale error misses its stretch limit, both listed in `signoff/pending` with their causes. The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.1427 | % | tt_027C_1v80 | 3.1427 | 3.1427 | met on the schematic |
-| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 4.2693 | % | ff_085C_1v98 | 3.1427 | 4.2693 | met on the schematic |
-| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.379 | mA | ff_085C_1v98 | 19.933 | 20.379 | met on the schematic |
-| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 20.459 | mA | tt_027C_1v80 sample 9 | 19.946 | 20.459 | met on the schematic |
-| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0576 | % | tt_027C_1v80 | 0.0094 | 0.0576 | met on the schematic |
-| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7792 | % | ss_m40C_1v62 | 0.3029 | 0.7792 | met on the schematic |
-| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 7.3441 | LSB | tt_027C_1v80 sample 16 | 6.249 | 7.3441 | missed on the schematic |
-| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.175 | % | ss_m40C_1v62 | 0.0297 | 0.175 | met on the schematic |
+| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.1491 | % | tt_027C_1v80 | 3.1491 | 3.1491 | met on the schematic |
+| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.3051 | % | ss_m40C_1v62 | 3.1491 | 3.3051 | met on the schematic |
+| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.369 | mA | ff_085C_1v98 | 19.993 | 20.369 | met on the schematic |
+| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 20.539 | mA | tt_027C_1v80 sample 9 | 19.893 | 20.539 | met on the schematic |
+| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0545 | % | tt_027C_1v80 | 0.018 | 0.0545 | met on the schematic |
+| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7863 | % | ss_m40C_1v62 | 0.0511 | 0.7863 | met on the schematic |
+| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.2713 | LSB | tt_027C_1v80 sample 4 | 0.0321 | 0.2713 | met on the schematic |
+| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.163 | % | ss_m40C_1v62 | 0.0269 | 0.163 | met on the schematic |
 | Phase margin of the V-to-I loop with the output array and the PA model | at least 55 | 71.854 | deg | ff_085C_1v98 | 71.854 | 94.115 | met on the schematic |
-| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.65 | deg | ff_085C_1v98 | 61.65 | 73.565 | met on the schematic |
+| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.586 | deg | ff_085C_1v98 | 61.586 | 73.488 | met on the schematic |
 | Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.06 | deg | ss_m40C_1v62 | 94.06 | 95.066 | met on the schematic |
-| Supply current at zero code, logic included, from a transient | at most 440 | 386.75 | uA | tt_027C_1v80 | 386.75 | 386.75 | met on the schematic |
-| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 |  | % |  |  |  | not measured |
-| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 |  | dB |  |  |  | not measured (stretch) |
-| Full-scale error before trim at typical | at most 3 | 6.1657 | % | tt_027C_1v80 | 6.1657 | 6.1657 | missed on the schematic (stretch) |
-| Sequencer self-checking testbench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 5.9068 | % | tt_027C_1v80 sample 9 | 2.2485 | 5.9068 | missed on the schematic |
-| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2075 | % | ff_085C_1v98 | 0.0822 | 0.2075 | met on the schematic |
-| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 7.8768 | LSB | ff_085C_1v98 | 6.1593 | 7.8768 | missed on the schematic |
-| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.393 | mA | ff_085C_1v98 | 19.976 | 20.393 | met on the schematic |
-| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 2.0717 | us | ss_m40C_1v62 | 0.8547 | 2.0717 | met on the schematic |
+| Supply current at zero code, logic included, from a transient | at most 440 | 386.63 | uA | tt_027C_1v80 | 386.63 | 386.63 | met on the schematic |
+| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.623 | % | ss_m40C_1v62 | 0.3943 | 0.623 | met on the schematic |
+| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 78.05 | dB | ss_m40C_1v62 | 78.05 | 78.15 | met on the schematic (stretch) |
+| Full-scale error before trim at typical | at most 3 | 6.5685 | % | tt_027C_1v80 | 6.5685 | 6.5685 | missed on the schematic (stretch) |
+| Sequencer self-checking testbench around the model: failed checks | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| Sequencer worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.87 | ns | tt_027C_1v80 | 0.87 | 0.87 | met |
+| Sequencer worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.264 | ns | tt_027C_1v80 | 0.264 | 0.264 | met |
+| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 5.9102 | % | tt_027C_1v80 sample 9 | 0.5096 | 5.9102 | missed on the schematic |
+| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2249 | % | ff_085C_1v98 | 0.1172 | 0.2249 | met on the schematic |
+| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0772 | LSB | ff_085C_1v98 | 0.0192 | 0.0772 | met on the schematic |
+| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.384 | mA | ff_085C_1v98 | 20.003 | 20.384 | met on the schematic |
+| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 2.0709 | us | ss_m40C_1v62 | 0.8547 | 2.0709 | met on the schematic |
 | Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.5459 | MHz | ff_085C_1v98 | 1.5459 | 14.223 | met on the schematic |
-| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.994 | deg | ff_085C_1v98 | 73.994 | 90.98 | met on the schematic |
+| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.988 | deg | ff_085C_1v98 | 73.988 | 90.972 | met on the schematic |
 
-The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, LVS, extraction and both of its rows, and LVS caught the planted layout fault.
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, LVS, extraction and both of its rows, and LVS caught the planted layout fault. The three other planted faults were caught in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 61.495 | deg | ff_085C_1v98 | 61.495 | 74.207 | met |
-| Largest difference between the extracted capacitances of the C1 top, vdac and Cd top nodes | at most 0.3 | 0.0456 | fF | tt_027C_1v80 | 0.0456 | 0.0456 | met |
+| Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 61.431 | deg | ff_085C_1v98 | 61.431 | 74.128 | met |
+| Largest difference between the extracted capacitances of the C1 top, vdac and Cd top nodes, vdac less twice its coupling to C1 top | at most 0.3 | 0.0496 | fF | tt_027C_1v80 | 0.0496 | 0.0496 | met |
 
 ## Benches
 
 Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF and VCM from an operating point of the bias cell at the run's corner), except the start-up bench. The command benches are Python (`python/shodac`). fullscale, transfer and startup choose both trims at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then hold them at the corner.
 
-The times below are the minutes of each run of the CI sign-off on commit 9e04600, with eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. Each budget allows about 10 % over the slowest run of its bench. The whole run took 367 CPU-minutes of user time and 63.7 minutes of wall time, against the 330 CPU-minutes and 60 minutes that the sign-off may take, so both are open in `signoff/pending`.
+The times below are the minutes of each run of the CI sign-off on commit 268dc5a, with up to eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. Each budget allows about 10 % over the slowest run of its bench. The whole run took 117.7 minutes of wall time and 634 CPU-minutes of user time, against the 60 minutes and 330 CPU-minutes that the sign-off may take, so the CI time is open in `signoff/pending`. Every dnl run needs reltol 1e-4, and the static VCM tap multiplexer of the bias cell costs about 42 % of every modulator run (`doc/design_notes.md`).
 
-| Bench | Kind | Prints | Runs | Minutes a run at typical | Budget a run | Budget |
+| Bench | Kind | Prints | Runs | Minutes a run | Budget a run | Budget |
 |---|---|---|---|---|---|---|
-| startup | command | peak_ma, settle_us after each RESETN release | 3 | 26.2 | 29 | 87 |
-| transfer | command | inl_pct, error_pct at codes 0 to 1023, ripple_pct at 512 and 1023 | 3 | 17.0 | 19 | 57 |
-| fullscale | command | fs_ma at 1.0 V and 0.4 V, headroom_pct, untrimmed_error_pct, error_pct at codes 0 and 128 | 3 + 10 samples | 9.6 (samples 8.1, slowest 11.1) | 12 | 156 |
-| dnl | command | dnl_lsb from the ten one-hot weights, vdac in phi1 of clock 11 | 3 + 20 samples | 9.9 (samples 3.1, slowest 10.7) | 12 (samples 3.5) | 106 |
-| settling | deck and script | error_pct, rising and falling full-scale step | 3 | 9.2 (slowest 9.5) | 10.5 | 32 |
-| idle | deck | idd_ua at code 0 with the sequencer as kit cells | 1 | 8.7 | 10 | 10 |
-| pm_vtoi | deck | pm_deg, crossover_mhz at 0.5, 2 and 20 mA, PA node at 0.4 V and 1.0 V | 3 + 3 for the fault | 1.9 | 2 | 12 |
+| startup | command | peak_ma, settle_us after each RESETN release | 3 | 25.5 to 26.9 | 30 | 90 |
+| transfer | command | inl_pct, error_pct at codes 0 to 1023, ripple_pct at 512 and 1023 | 3 | 17.9 to 18.4 | 20 | 60 |
+| fullscale | command | fs_ma at 1.0 V and 0.4 V, headroom_pct, untrimmed_error_pct, error_pct at codes 0 and 128 | 3 + 10 samples | 9.1 to 11.3 (samples 8.9, slowest 9.3) | 12.5 | 163 |
+| dnl | command | dnl_lsb from the ten one-hot weights, vdac in phi1 of clock 11 | 3 + 20 samples | 9.0 to 10.1 (samples 10.0, slowest 10.7) | 12 | 276 |
+| model | command | error_pct at five codes, sfdr_db on the model | 3 + 3 for the fault | 17.7 to 18.8 | 21 | 126 |
+| settling | deck and script | error_pct, rising and falling full-scale step | 3 | 9.8 to 10.6 | 12 | 36 |
+| idle | deck | idd_ua at code 0 with the sequencer as kit cells | 1 | 9.0 | 10 | 10 |
+| pm_vtoi | deck | pm_deg, crossover_mhz at 0.5, 2 and 20 mA, PA node at 0.4 V and 1.0 V | 3 + 3 for the fault | 1.3 to 2.6 | 3 | 18 |
 | pm_integrator, pm_tracking, pm_refbuf | deck | pm_deg | 9 | 0.1 | 0.2 | 2 |
-| total | | | | | | 462 |
+| flow | command, no corners | route_violations, slack_slow_ns, slack_fast_ns | 1 | 2.7 | 4 | 4 |
+| rtl | command, no corners | failures, unknown_outputs | 1 + 1 for the fault | 0.2 | 0.5 | 1 |
+| total | | | | | | 786 |
 
 `signoff run signoff/core.toml` (DRC, LVS, extraction, core_alone at three corners, sharing, the layout fault) takes under a minute.
 
@@ -106,9 +110,9 @@ Each block's shortest bench was run once outside CI at crossings of process, sup
 
 ## Use
 
-`make` builds the sequencer views and draws the core. `make test` runs the Python tests (pytest), `make typical` runs the transfer bench at tt_027C_1v80, `make signoff` runs both sign-off configurations, `make crossed BENCH=name` runs one bench at the crossed corners of `benches/crossed.toml`, and `make layout-png` redraws the layout picture. The `python` target installs the packages that the scripts import (numpy, pytest, gdstk).
+`make` builds the sequencer views and the model, draws the core and extracts it. `make test` runs the Python tests (pytest), `make typical` runs the transfer bench at tt_027C_1v80, `make signoff` runs both sign-off configurations, and `make crossed BENCH=name` runs one bench at the crossed corners of `benches/crossed.toml`. `make rtl` runs the sequencer's testbench and reset test, `make flow` the OpenROAD flow, `make model-linearity` and `make model-tone` the long records on the model, and `make plots`, `make layout-png` and `make flow-png` redraw the pictures in `doc/` from the last sign-off run. The `python` target installs the packages that the scripts import (numpy, pytest, gdstk), and `plots` installs matplotlib.
 
-The project needs `signoff`, the sign-off command of this machine image, besides ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/shodac.toml` judges every row of the specification on the extracted core, and `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS, extraction, its phase margin and the sharing-node capacitances, and the planted layout fault). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds everything, runs the tests and runs `signoff run` on each configuration.
+The project needs `signoff`, the sign-off command of this machine image, besides ngspice, Icarus Verilog, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/shodac.toml` judges every row of the specification on the extracted core, and `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS, extraction, its phase margin and the sharing-node capacitances, and the planted layout fault). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds everything, runs the tests and runs `signoff run` on each configuration.
 
 ## Documents
 

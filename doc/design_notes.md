@@ -188,3 +188,19 @@ The start-up bench releases RESETN while VREF is still about 2.7 % low and risin
 
 The kit models mismatch as a threshold shift alone, with 10.89 mV um for pfet_01v8_lvt, 5.456 for nfet_01v8_lvt and 3.356 for nfet_01v8, so the 40 um2 amplifier read 2.62 mV at one sigma on the schematic and 2.14 mV on the drawn core (30 samples of a new operating-point deck). A second cut with a 480/1 lvt pair, regular-Vt 12/2 loads, a 2.6 pF Miller capacitor and a 2.6 kohm nulling resistor read 0.835 mV (schematic) and 0.901 mV (drawn), with margins of 64 to 87 degrees and function, INL and ripple at tt of 3.37 %, 0.17 % and 0.12 % on the drawn core. Its loop crosses over at 14 to 18 MHz instead of 45 to 53 MHz, because the pair's 0.8 pF of gate brings the mirror pole down to 54 to 68 MHz, and that is far from the 80 MHz that lets the transfer settle within phi2. INL at tt rose from 0.06 % to 0.18 %, which points at the slower transfer, and the core-alone deck lost its operating point at ss_m40C_1v62. The cut was not taken into the design because only tt had been run on the whole modulator. The next attempt keeps the transfer speed: a larger tail current for the larger pair, or the offset taken out by the trim range instead of the amplifier (a wider tap range).
 
+## Model parameter reader
+
+In Icarus 13 a `case` on a string variable failed at run time ("VVP ERROR: %cmp/u operand width mismatch"). The reading task stopped, yet the simulation went on with the nominal parameters and exited 0. Associative arrays are not supported either. The reader now looks each name up in a list through a chain of comparisons, the rtl and model benches fail on any error or fatal line of Icarus, and tests give the model a bad, a partial and a missing parameter file.
+
+## Reset of the sequencer's count
+
+The update count has no reset, because the sequence must keep running while RESETN is low. On the gate netlist from an all-unknown start, SHARE, XFER and RST therefore stay unknown, while the RTL passes only because Icarus takes an unknown `armed` flop as false. In silicon the count powers up in one of its 16 states, and 12 to 15 wrap to 0 at the next edge, so the phase of the sequence at release is arbitrary as after any reset of arbitrary length. The reset test therefore starts the gate netlist and the RTL from each of the 32 states of `armed` and the count and counts unknown outputs in every run, and the RTL also from all-unknown. The testbench's own reference first kept the last code through a reset, so the expected level stayed at full scale (30 failures in its first run), and now converts zero in reset as the sequencer does.
+
+## Fitting the model
+
+The hold follows vint with a time constant near 40 ns, longer at ss, and the model switches at once, so it reads 0.24 to 0.84 mA high in the update after a code step. The model bench holds each compared code for three updates. In phi1 of clock 11 vint sits 0.13 to 0.17 mV above its tracking value, because the hold switch opens then, so the fit takes vint as its mean over clocks 4 to 10 and vout as its mean over clock 12. With doubling one-hot codes alone vint grows in proportion to vdac and the pole cannot be told from the gain (a fit with only a final fall from 512 to 0 gave 0.227 and 0.1269 and missed code 1023 by 0.41 mA), so the core run steps to full scale first. That step also covers the integrator's slight nonlinearity at ss_m40C_1v62, where a fit up to code 512 left code 1023 0.35 mA low. At the default tolerance the LSB weight read half its size at ff_085C_1v98, so the core run uses the dnl bench's reltol 1e-4. The V-to-I sweep needs gmin stepping at every point, so it runs in 2 mV steps about VCM. The model leaves out the hold's tracking lag and the integrator's curvature, which leaves about 0.1 mA at ss.
+
+## Code 0 at the fast corner
+
+In the CI run on commit 268dc5a the transfer bench read code 0 with 0.51 mA peak to peak within its last update at ff_085C_1v98, against 0.024 and 0.030 mA at tt and ss. Code 0 is the first code of that run, settled from `.ic` for three updates, so the reading may include the settling from initial conditions. The ripple row judges codes 512 and 1023 only (0.225 % worst), and the function row reads code 0 within 3.27 % at ff. The waveform has not been read yet.
+

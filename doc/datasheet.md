@@ -1,0 +1,151 @@
+# Shodac datasheet
+
+Shodac is a 10-bit envelope current modulator for SKY130. It sinks 0 to 20 mA from the source node of an external class-E power amplifier and takes a new code every 12 clocks of a 48 MHz clock, 4 MS/s. A serial charge-redistribution DAC converts each code LSB first with two equal MIM capacitors. A switched-capacitor lossy integrator with a DC gain of 1/8 filters the level, an output hold passes it on once per update, and a V-to-I loop forces it across a 5 ohm sense resistor in the source of an NMOS finger array. The supply draws less than 440 uA at code 0.
+
+```
+CODE[9:0] --> sequencer --BIT SHARE XFER RST--> core (dac + integrator + hold) --VOUT--> vtoi --> IOUT
+CLK 48 MHz -> sequencer, core                          ^                                |
+IREF 5 uA --> bias --VREFRAW--> refbuf --VREF-----------+                          Rsense 5 ohm to PGND
+TRIM[3:0], OFFSET[4:0] --> bias --VCM, level shift, bias currents--> core, vtoi
+```
+
+The output current follows
+
+    IOUT = P0 + 20 mA x code / 1024
+
+after trim, where the pedestal P0 = 0.65 mA keeps the output array conducting at code 0.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog and logic supply |
+| VSS | supply | 0 V | ground |
+| PGND | supply | 0 V | return of the sense resistor, a pin of its own so that the output current stays off VSS |
+| IOUT | output | 0.4 to 1.0 V | current sink, drain of the output array, to the PA's source node |
+| IREF | input | 5 uA | reference current into the pin, sunk by an nfet diode to VSS |
+| CLK | input | CMOS, 48 MHz | update clock, 12 clocks an update |
+| RESETN | input | CMOS | low holds the code at zero while the sequence runs |
+| CODE[9:0] | input | CMOS | output code, latched on the falling clock edge in clock 12 |
+| TRIM[3:0] | input | CMOS, static | full-scale trim, R_ref x (0.88 + 0.016 x TRIM), reset value 8 |
+| OFFSET[4:0] | input | CMOS, static | pedestal trim, VCM tap 0.5 mV a step at SENSE (0.1 mA), reset value 16 |
+
+## Update timing
+
+An update is twelve clocks (250 ns). The DAC takes one bit a clock, LSB first, in clocks 1 to 10, the integrator takes the DAC's charge in clock 11 and the DAC is reset in clock 12. The core makes two non-overlapping phases from CLK (phi1 while CLK is high, phi2 while it is low), and every switch closes only inside its own phase.
+
+| Clock | phi1 | phi2 |
+|---|---|---|
+| 1 to 10 | C1 and Cd discharged, then C1 (bit 1) or Cd (bit 0) charged to VREF | C1 shares its charge with C2 |
+| 11 | C1 and Cd discharged, Cd charged | C2 transferred into the integrator |
+| 12 | C1 and Cd discharged, Cd charged | C2 and CL reset |
+
+The code is latched on the falling edge in clock 12, half a clock before its LSB is applied. The output hold tracks the integrator from phi1 of clock 1 to before phi2 of clock 11 and holds through the transfer and the reset, so IOUT moves once an update, 12.5 clocks after the latch. Five transfers follow within 1.5 us of a code step, which leaves p^5 = 0.03 % of the step with p = 0.2.
+
+## Trim
+
+Both trims are chosen once at 27 C and 1.8 V and then held.
+
+1. With TRIM = 8 and OFFSET = 16, read IOUT at codes 128 and 1023, each once it has settled (four and five updates).
+2. Draw the straight line through both readings. Its value at code 0 gives the offset code (0.1 mA a step toward 0.65 mA), its slope the gain code (1.6 % of full scale a step toward 20 mA at code 1023). Code 0 itself is not used, because it may sit in a dead zone before trim.
+3. Apply both codes and read codes 0, 128 and 1023 to confirm. Repeat once if either code is more than one step away.
+
+`python/shodac/trim.py` holds the procedure, and every bench of the modulator uses it.
+
+## Clock stop and power-up
+
+The clock must run whenever RESETN is high, because the reference buffer carries the DAC's average charge and VREF climbs while the DAC draws none. A clock stop is entered with RESETN low and left with RESETN held low for at least 2 us of running clock, while the output stays at its pedestal. After power-up RESETN must stay low until the supply has been up for 5 us. No update exceeds 21 mA on the way up.
+
+## Electrical characteristics
+
+Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit 268dc5a (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one. The error on mismatch misses on one sample of ten, whose offset exceeds the trim range, and the untrimmed full-scale error misses its stretch limit. `signoff/pending` gives both with their causes.
+
+| Characteristic | Limit | Worst | Unit | Where | Range | Source |
+|---|---|---|---|---|---|---|
+| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.1491 | % | tt_027C_1v80 |  | transistors, extracted core |
+| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.3051 | % | ss_m40C_1v62 | 3.1491 to 3.3051 | transistors, extracted core |
+| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.369 | mA | ff_085C_1v98 | 19.993 to 20.369 | transistors, extracted core |
+| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 20.539 | mA | tt_027C_1v80 sample 9 | 19.893 to 20.539 | transistors, extracted core |
+| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0545 | % | tt_027C_1v80 | 0.018 to 0.0545 | transistors, extracted core |
+| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7863 | % | ss_m40C_1v62 | 0.0511 to 0.7863 | transistors, extracted core |
+| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.2713 | LSB | tt_027C_1v80 sample 4 | 0.0321 to 0.2713 | transistors, extracted core |
+| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.163 | % | ss_m40C_1v62 | 0.0269 to 0.163 | transistors, extracted core |
+| Phase margin of the V-to-I loop with the output array and the PA model | at least 55 | 71.854 | deg | ff_085C_1v98 | 71.854 to 94.115 | transistors, extracted core |
+| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.586 | deg | ff_085C_1v98 | 61.586 to 73.488 | transistors, extracted core |
+| Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.06 | deg | ss_m40C_1v62 | 94.06 to 95.066 | transistors, extracted core |
+| Supply current at zero code, logic included, from a transient | at most 440 | 386.63 | uA | tt_027C_1v80 |  | transistors, extracted core |
+| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.623 | % | ss_m40C_1v62 | 0.3943 to 0.623 | model against the transistors |
+| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 78.05 | dB | ss_m40C_1v62 | 78.05 to 78.15 | model (stretch) |
+| Full-scale error before trim at typical | at most 3 | 6.5685 | % | tt_027C_1v80 |  | transistors, extracted core, missed (stretch) |
+| Sequencer self-checking testbench around the model: failed checks | at most 0 | 0 |  | tt_027C_1v80 |  | RTL and model, Icarus |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_027C_1v80 |  | RTL and gate netlist, Icarus |
+| Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt_027C_1v80 |  | routed netlist |
+| Sequencer worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.87 | ns | tt_027C_1v80 |  | routed netlist, OpenSTA |
+| Sequencer worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.264 | ns | tt_027C_1v80 |  | routed netlist, OpenSTA |
+| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 5.9102 | % | tt_027C_1v80 sample 9 | 0.5096 to 5.9102 | transistors, extracted core, missed |
+| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2249 | % | ff_085C_1v98 | 0.1172 to 0.2249 | transistors, extracted core |
+| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0772 | LSB | ff_085C_1v98 | 0.0192 to 0.0772 | transistors, extracted core |
+| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.384 | mA | ff_085C_1v98 | 20.003 to 20.384 | transistors, extracted core |
+| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 2.0709 | us | ss_m40C_1v62 | 0.8547 to 2.0709 | transistors, extracted core |
+| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.5459 | MHz | ff_085C_1v98 | 1.5459 to 14.223 | transistors, extracted core |
+| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.988 | deg | ff_085C_1v98 | 73.988 to 90.972 | transistors, extracted core |
+
+The drawn core alone (`signoff run signoff/core.toml` in the same CI run) passed DRC, LVS and extraction, LVS caught the planted layout fault, and its two rows read as follows.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 61.431 | deg | ff_085C_1v98 | 61.431 | 74.128 | met |
+| Largest difference between the extracted capacitances of the C1 top, vdac and Cd top nodes, vdac less twice its coupling to C1 top | at most 0.3 | 0.0496 | fF | tt_027C_1v80 | 0.0496 | 0.0496 | met |
+
+## Plots
+
+The plots are drawn by `make plots` (`python/shodac/plots.py`) from the run folders of the CI run on commit 268dc5a, extracted core.
+
+![transfer](transfer.png)
+
+The transfer bench's six codes after trim at each corner, and their deviation from the endpoint line. The ss_m40C_1v62 curve bows by 0.79 % of full scale. The model fit finds part of that bow in the integrator, which is slightly nonlinear at that corner.
+
+![dnl](dnl.png)
+
+DNL at each bit's major code step from the one-hot weights, with mismatch off.
+
+![settling](settling.png)
+
+The settling bench's step from code 0 to 1023 and back at the reset trim codes. The first 0.8 us settle the run from its initial conditions and are not judged.
+
+![loop gains](loops.png)
+
+Loop gains of the reference buffer and of the integrator in its transfer and tracking states at tt_027C_1v80, extracted core with the schematic bias cell and buffer. These three come from `signoff sim signoff/shodac.toml pm_integrator pm_tracking pm_refbuf --corner tt_027C_1v80 --samples 0`, run on the commit that added the loop data to those decks, whose circuits are those of 268dc5a. The margins are 94.5, 71.0 and 81.6 degrees.
+
+## Layout and logic
+
+The core (dac, integrator and hold) is drawn by `layout/core.py`, clean in Magic DRC and netgen LVS, and the modulator's benches simulate its extracted netlist (capacitance only). The bias cell, reference buffer and V-to-I converter are simulated from their schematics.
+
+![core layout](core_layout.png)
+
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). A self-checking testbench runs it with the model below and checks BIT, SHARE, XFER and RST clock by clock and the output level of every update for codes 0, 1, 512, 1023 and a seeded random set, and a reset test counts unknown outputs on the RTL and on its gate netlist from every power-up state of its count. The kit's stock OpenROAD flow places and routes it on sky130_fd_sc_hd at 48 MHz (`flow/`), and OpenSTA times the routed netlist at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, one corner at a time.
+
+![routed sequencer](sequencer_routed.png)
+
+## Model
+
+`model/shodac.sv` is a real-number model of the whole modulator around the sequencer. It converts the bits that the sequencer's enables shift in with the ten measured bit weights, steps the integrator once an update with its pole and gain, holds the output through clocks 11 and 12, and follows the held level with a first-order V-to-I response. The model bench fits every parameter at the run's corner from short block runs (the bias levels and one tap step from operating points, the weights, integrator and hold from one run of the core, the V-to-I gain and zero from a DC sweep and its crossover from an AC run) and compares the model with the whole modulator's transistors at codes 128, 320, 512, 704 and 1023.
+
+The parameters below were fitted at tt_027C_1v80 in the CI run on commit 268dc5a, at the reset trim codes (gain 8, offset 16).
+
+| Parameter | Fitted | Nominal |
+|---|---|---|
+| vref | 0.8236 V | 0.8 V |
+| vcm | 0.3060 V | 0.3 V |
+| tap_step | 0.511 mV | 0.5 mV |
+| dac_zero | -0.00548 of VREF | 0 |
+| dac_weight0 to dac_weight9 | 0.000985 to 0.504007 of VREF | 2^k / 1024 |
+| int_pole | 0.1980 | 0.2 |
+| int_gain | 0.12425 | 0.125 |
+| int_offset | 6.54 mV | 0 |
+| hold_offset | -0.051 mV | 0 |
+| vtoi_gain | 0.1971 A/V | 0.2 A/V |
+| vtoi_zero | 0.30664 V | 0.3 V |
+| vtoi_crossover | 4.77 MHz at 2 mA | |
+
+Two records run on the model with these parameters, outside CI (`make model-linearity`, `make model-tone`, run with the parameter file of that CI run). Over all 1024 codes, each held three updates, the worst INL is 0.026 LSB (at code 240) and the worst DNL 0.019 LSB (from code 255). A 499.5 kHz full-scale tone over 8192 updates gives an SFDR of 83.6 dB up to 2 MHz. Both come from the extracted bit weights and leave out what the model does not hold (the hold's tracking lag, the integrator's nonlinearity at ss_m40C_1v62 and the V-to-I converter's curvature), so the transistor INL in the table above is the figure to design with.
