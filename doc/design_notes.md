@@ -202,5 +202,4 @@ The hold follows vint with a time constant near 40 ns, longer at ss, and the mod
 
 ## Code 0 at the fast corner
 
-In the CI run on commit 268dc5a the transfer bench read code 0 with 0.51 mA peak to peak within its last update at ff_085C_1v98, against 0.024 and 0.030 mA at tt and ss. Code 0 is the first code of that run, settled from `.ic` for three updates, so the reading may include the settling from initial conditions. The ripple row judges codes 512 and 1023 only (0.225 % worst), and the function row reads code 0 within 3.27 % at ff. The waveform has not been read yet.
-
+In the CI run on commit 268dc5a the transfer bench read code 0 with 0.51 mA peak to peak within its last update at ff_085C_1v98, against 0.024 and 0.030 mA at tt and ss. A hand rerun of that run's deck up to 1.1 us, with its own `.spiceinit` and IOUT, VOUT, VINT and VREF written out, shows why. The `.ic` sets VINT, VOUT, SUM and VREF but leaves the V-to-I converter to its own start, and at ff the array stays cut off (IOUT near 0.2 uA) for the first two updates while VOUT already sits at its level (0.2838 V, 1 mV peak to peak). In the third update, which the bench reads, IOUT is still rising from 0.28 mA to 0.79 mA, so the reading of 0.653 mA is not settled. Settled, code 0 would read about 0.77 to 0.79 mA, or 3.9 % of full scale against the 5 % limit of the function rows, where the run printed 3.27 % at ff. The first code needs more updates, or an `.ic` that starts the V-to-I loop conducting, before the reading counts. Until the bench is mended this stands in `signoff/pending`.
