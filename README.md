@@ -42,7 +42,7 @@ The core is drawn by `layout/core.py` (gdstk), clean in Magic DRC and netgen LVS
 
 ## Results
 
-`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 268dc5a. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. The run ended SIGNOFF OPEN: the error on mismatch misses on one sample of ten, and the untrimmed full-scale error misses its stretch limit, both listed in `signoff/pending` with their causes. The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
+`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 268dc5a. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. The run ended SIGNOFF OPEN: the error on mismatch misses on one sample of ten, and the untrimmed full-scale error misses its stretch limit, both listed in `signoff/pending` with their causes. At ff_085C_1v98 the transfer bench reads code 0 before the V-to-I loop has settled from its start, so the function figure there (3.27 %) would read about 3.9 % settled, still within 5 %, and the bench defect is listed too. The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

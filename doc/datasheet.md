@@ -58,7 +58,7 @@ The clock must run whenever RESETN is high, because the reference buffer carries
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit 268dc5a (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one. The error on mismatch misses on one sample of ten, whose offset exceeds the trim range, and the untrimmed full-scale error misses its stretch limit. `signoff/pending` gives both with their causes.
+Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit 268dc5a (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one. The error on mismatch misses on one sample of ten, whose offset exceeds the trim range, and the untrimmed full-scale error misses its stretch limit. `signoff/pending` gives both with their causes. At ff_085C_1v98 the transfer bench reads code 0 before the V-to-I loop has settled from its start, so the function figure there (3.27 %) would read about 3.9 % settled, still within 5 % (design notes).
 
 | Characteristic | Limit | Worst | Unit | Where | Range | Source |
 |---|---|---|---|---|---|---|
