@@ -203,3 +203,12 @@ The hold follows vint with a time constant near 40 ns, longer at ss, and the mod
 ## Code 0 at the fast corner
 
 In the CI run on commit 268dc5a the transfer bench read code 0 with 0.51 mA peak to peak within its last update at ff_085C_1v98, against 0.024 and 0.030 mA at tt and ss. A hand rerun of that run's deck up to 1.1 us, with its own `.spiceinit` and IOUT, VOUT, VINT and VREF written out, shows why. The `.ic` sets VINT, VOUT, SUM and VREF but leaves the V-to-I converter to its own start, and at ff the array stays cut off (IOUT near 0.2 uA) for the first two updates while VOUT already sits at its level (0.2838 V, 1 mV peak to peak). In the third update, which the bench reads, IOUT is still rising from 0.28 mA to 0.79 mA, so the reading of 0.653 mA is not settled. Settled, code 0 would read about 0.77 to 0.79 mA, or 3.9 % of full scale against the 5 % limit of the function rows, where the run printed 3.27 % at ff. The first code needs more updates, or an `.ic` that starts the V-to-I loop conducting, before the reading counts. Until the bench is mended this stands in `signoff/pending`.
+
+## Model linearity record
+
+The first 1024-code record on the model read a DNL of 0.80 LSB at the step from code 0, because code 0 was read three updates after the model's reset state, before it had settled. Code 0 now first settles for as many updates as in the comparison, and the record reads 0.019 LSB.
+
+## Loop gain of the reference buffer
+
+The loop-gain plot drawn for the datasheet shows the reference buffer's loop gain flat at about 20 dB below 100 kHz (the pm_refbuf deck prints 9.6, 10.7 and 11.8 at ss, tt and ff), where a folded-cascode follower would be expected near 60 dB. VREF then sits about 9 % below VREFRAW and moves by about 1 % over the corners with that gain. The gain trim takes the fixed part, and the full-scale rows hold at every corner (19.99 to 20.37 mA), but the cause has not been found, and the buffer's gain and its effect on the 27 C trim over temperature must be checked before the refbuf is drawn.
+
