@@ -210,5 +210,4 @@ The first 1024-code record on the model read a DNL of 0.80 LSB at the step from 
 
 ## Loop gain of the reference buffer
 
-The loop-gain plot drawn for the datasheet shows the reference buffer's loop gain flat at about 20 dB below 100 kHz (the pm_refbuf deck prints 9.6, 10.7 and 11.8 at ss, tt and ff), where a folded-cascode follower would be expected near 60 dB. VREF then sits about 9 % below VREFRAW and moves by about 1 % over the corners with that gain. The gain trim takes the fixed part, and the full-scale rows hold at every corner (19.99 to 20.37 mA), but the cause has not been found, and the buffer's gain and its effect on the 27 C trim over temperature must be checked before the refbuf is drawn.
-
+The loop-gain plot drawn for the datasheet shows the reference buffer's loop gain flat at about 20 dB below 100 kHz (the pm_refbuf deck prints a DC loop gain of 9.6, 10.7 and 11.8 at ss, tt and ff), where a folded-cascode follower would be expected near 60 dB. An operating point of the bias level deck of the CI run at tt gives VREF 0.7875 V against VREFRAW 0.7853 V, 2.2 mV apart, so the whole modulator does not show the 9 % error that a loop gain of 10 would leave. Either the deck's loop break reads the gain low or the buffer's DC accuracy comes from elsewhere, and that has not been found. It must be settled before the reference buffer is drawn.
