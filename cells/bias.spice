@@ -33,29 +33,15 @@ xmp_diodec pbias pcas pdiode_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8
 xmp_ref pref_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; same unit as the diode
 xmp_refc VREFRAW pcas pref_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
 xmp_cm pcm_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/20 unit, 0.23% against the fb unit
-xmp_cmc tap31 pcas pcm_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
+xmp_cmc VCM pcas pcm_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
 xmp_fb pfb_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/20 unit, 0.23% against the cm unit
 xmp_fbc FB pcas pfb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
 xmp_ncas pncas_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
 xmp_ncasc ncas pcas pncas_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
 
-* reference feed, eight units of 5 ua
-xmp_feed0 pfeed0_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed0c IFEED pcas pfeed0_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed1 pfeed1_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed1c IFEED pcas pfeed1_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed2 pfeed2_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed2c IFEED pcas pfeed2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed3 pfeed3_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed3c IFEED pcas pfeed3_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed4 pfeed4_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed4c IFEED pcas pfeed4_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed5 pfeed5_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed5c IFEED pcas pfeed5_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed6 pfeed6_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed6c IFEED pcas pfeed6_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
-xmp_feed7 pfeed7_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same w/l at a quarter of the area
-xmp_feed7c IFEED pcas pfeed7_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low vov cascode
+* reference feed, 40 ua: eight of the 20/10 units side by side as one device
+xmp_feed pfeed_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; eight 20/10 units of 5 ua in one device
+xmp_feedc IFEED pcas pfeed_mid VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; eight 20/1 cascode units in one device
 
 * trim inverters
 xmp_inv0 trimb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
@@ -88,9 +74,10 @@ xmn_sw1 rt1 trimb1 rt0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 xr_trim0 rt0 VSS sky130_fd_pr__res_generic_po w=2 l=103.2498 ; 2.56 kohm x 1
 xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3% of the 2.56 kohm step
 
-* common-mode resistor, 32 vcm taps 100 ohm apart at its top
-* tap 16 sits 103 ohm below the full 60 kohm, which gives the 0.65 ma pedestal at typical
-xr_cm0 tap0 rc0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
+* common-mode resistor and offset trim
+* vcm = 5 ua x (r_main + r_trim) + offset code x 312.5 na x r_trim, 0.65 mv a step; at code 16 that is
+* 5 ua x (r_main + 2 r_trim), 103 ohm below the 60 kohm level shift, which gives the 0.65 ma pedestal at typical
+xr_cm0 VCM rc0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm1 rc0 rc1 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm2 rc1 rc2 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm3 rc2 rc3 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
@@ -101,125 +88,34 @@ xr_cm7 rc6 rc7 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the 
 xr_cm8 rc7 rc8 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm9 rc8 rc9 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm10 rc9 rc10 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
-xr_cm11 rc10 VSS sky130_fd_pr__res_generic_po w=2 l=132.9745 ; 3.297 kohm, the rest of the string below tap 0
-xr_tap1 tap1 tap0 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap2 tap2 tap1 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap3 tap3 tap2 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap4 tap4 tap3 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap5 tap5 tap4 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap6 tap6 tap5 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap7 tap7 tap6 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap8 tap8 tap7 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap9 tap9 tap8 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap10 tap10 tap9 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap11 tap11 tap10 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap12 tap12 tap11 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap13 tap13 tap12 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap14 tap14 tap13 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap15 tap15 tap14 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap16 tap16 tap15 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap17 tap17 tap16 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap18 tap18 tap17 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap19 tap19 tap18 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap20 tap20 tap19 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap21 tap21 tap20 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap22 tap22 tap21 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap23 tap23 tap22 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap24 tap24 tap23 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap25 tap25 tap24 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap26 tap26 tap25 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap27 tap27 tap26 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap28 tap28 tap27 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap29 tap29 tap28 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap30 tap30 tap29 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
-xr_tap31 tap31 tap30 sky130_fd_pr__res_generic_po w=2 l=4.0332 ; 100 ohm, 0.5 mv at 5 ua
+xr_cm11 rc10 cmtrim sky130_fd_pr__res_generic_po w=2 l=29.7197 ; 737 ohm, brings vcm at code 16 to 59.897 kohm x 5 ua
+xr_trim_cm cmtrim VSS sky130_fd_pr__res_generic_po w=2 l=83.8930 ; 2.08 kohm, 0.65 mv for the 312.5 na lsb, so 32 codes span 4 sigma of the 2.6 mv offset
 
-* offset inverters, both polarities for the nfet tree
+* offset inverters: a set bit turns its source on
 xmp_offinv0 offsetb0 OFFSET0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
 xmn_offinv0 offsetb0 OFFSET0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
-xmp_offbuf0 offsetq0 offsetb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
-xmn_offbuf0 offsetq0 offsetb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 xmp_offinv1 offsetb1 OFFSET1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
 xmn_offinv1 offsetb1 OFFSET1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
-xmp_offbuf1 offsetq1 offsetb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
-xmn_offbuf1 offsetq1 offsetb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 xmp_offinv2 offsetb2 OFFSET2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
 xmn_offinv2 offsetb2 OFFSET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
-xmp_offbuf2 offsetq2 offsetb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
-xmn_offbuf2 offsetq2 offsetb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 xmp_offinv3 offsetb3 OFFSET3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
 xmn_offinv3 offsetb3 OFFSET3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
-xmp_offbuf3 offsetq3 offsetb3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
-xmn_offbuf3 offsetq3 offsetb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 xmp_offinv4 offsetb4 OFFSET4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
 xmn_offinv4 offsetb4 OFFSET4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
-xmp_offbuf4 offsetq4 offsetb4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
-xmn_offbuf4 offsetq4 offsetb4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 
-* tap multiplexer, a binary tree of nfets from offset0 at the taps to offset4 at vcm
-* it carries no dc current, so its on-resistance only sets how fast vcm follows a new code
-xmn_sel0_0 tap0 offsetb0 sel0_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_1 tap1 offsetq0 sel0_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_2 tap2 offsetb0 sel0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_3 tap3 offsetq0 sel0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_4 tap4 offsetb0 sel0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_5 tap5 offsetq0 sel0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_6 tap6 offsetb0 sel0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_7 tap7 offsetq0 sel0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_8 tap8 offsetb0 sel0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_9 tap9 offsetq0 sel0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_10 tap10 offsetb0 sel0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_11 tap11 offsetq0 sel0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_12 tap12 offsetb0 sel0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_13 tap13 offsetq0 sel0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_14 tap14 offsetb0 sel0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_15 tap15 offsetq0 sel0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_16 tap16 offsetb0 sel0_8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_17 tap17 offsetq0 sel0_8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_18 tap18 offsetb0 sel0_9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_19 tap19 offsetq0 sel0_9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_20 tap20 offsetb0 sel0_10 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_21 tap21 offsetq0 sel0_10 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_22 tap22 offsetb0 sel0_11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_23 tap23 offsetq0 sel0_11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_24 tap24 offsetb0 sel0_12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_25 tap25 offsetq0 sel0_12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_26 tap26 offsetb0 sel0_13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_27 tap27 offsetq0 sel0_13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_28 tap28 offsetb0 sel0_14 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_29 tap29 offsetq0 sel0_14 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_30 tap30 offsetb0 sel0_15 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel0_31 tap31 offsetq0 sel0_15 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_0 sel0_0 offsetb1 sel1_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_1 sel0_1 offsetq1 sel1_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_2 sel0_2 offsetb1 sel1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_3 sel0_3 offsetq1 sel1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_4 sel0_4 offsetb1 sel1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_5 sel0_5 offsetq1 sel1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_6 sel0_6 offsetb1 sel1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_7 sel0_7 offsetq1 sel1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_8 sel0_8 offsetb1 sel1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_9 sel0_9 offsetq1 sel1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_10 sel0_10 offsetb1 sel1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_11 sel0_11 offsetq1 sel1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_12 sel0_12 offsetb1 sel1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_13 sel0_13 offsetq1 sel1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_14 sel0_14 offsetb1 sel1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel1_15 sel0_15 offsetq1 sel1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_0 sel1_0 offsetb2 sel2_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_1 sel1_1 offsetq2 sel2_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_2 sel1_2 offsetb2 sel2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_3 sel1_3 offsetq2 sel2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_4 sel1_4 offsetb2 sel2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_5 sel1_5 offsetq2 sel2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_6 sel1_6 offsetb2 sel2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel2_7 sel1_7 offsetq2 sel2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel3_0 sel2_0 offsetb3 sel3_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel3_1 sel2_1 offsetq3 sel3_0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel3_2 sel2_2 offsetb3 sel3_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel3_3 sel2_3 offsetq3 sel3_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel4_0 sel3_0 offsetb4 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
-xmn_sel4_1 sel3_1 offsetq4 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a few kohm with 1.3 v of gate drive at ss_m40C_1v62
+* offset current, binary sources from the pbias mirror into the 2.08 kohm at the foot of r_cm
+* no cascode: at 20 um length the 1.2 v between the trim sources and the cascoded unit moves a
+* 5 ua half-range trim by under 1 %, 0.1 mv, and the chosen code absorbs it
+xmp_off0 poff0 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/16 of the 40/20 unit, 312.5 na; w 2.5 keeps it off the narrow-width effect
+xmp_off1 poff1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of the unit
+xmp_off2 poff2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1/4 of the unit
+xmp_off3 poff3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1/2 of the unit
+xmp_off4 poff4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one unit, 5 ua
+xmp_offsw0 cmtrim offsetb0 poff0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
+xmp_offsw1 cmtrim offsetb1 poff1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
+xmp_offsw2 cmtrim offsetb2 poff2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
+xmp_offsw3 cmtrim offsetb3 poff3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
+xmp_offsw4 cmtrim offsetb4 poff4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
 
 * level-shift resistor with its area capacitance
 xr_ls0 FB rl0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; w 2 um, 4840 um2 in all for 0.17% mismatch
@@ -279,69 +175,6 @@ c_w_rt3 rt3 VSS 5f
 c_w_rt2 rt2 VSS 5f
 c_w_rt1 rt1 VSS 5f
 c_w_rt0 rt0 VSS 5f
-c_w_pcm_top tap31 VSS 5f
-* each tap: its wire to the multiplexer and a short piece of poly
-c_w_tap0 tap0 VSS 2f
-c_w_tap1 tap1 VSS 2f
-c_w_tap2 tap2 VSS 2f
-c_w_tap3 tap3 VSS 2f
-c_w_tap4 tap4 VSS 2f
-c_w_tap5 tap5 VSS 2f
-c_w_tap6 tap6 VSS 2f
-c_w_tap7 tap7 VSS 2f
-c_w_tap8 tap8 VSS 2f
-c_w_tap9 tap9 VSS 2f
-c_w_tap10 tap10 VSS 2f
-c_w_tap11 tap11 VSS 2f
-c_w_tap12 tap12 VSS 2f
-c_w_tap13 tap13 VSS 2f
-c_w_tap14 tap14 VSS 2f
-c_w_tap15 tap15 VSS 2f
-c_w_tap16 tap16 VSS 2f
-c_w_tap17 tap17 VSS 2f
-c_w_tap18 tap18 VSS 2f
-c_w_tap19 tap19 VSS 2f
-c_w_tap20 tap20 VSS 2f
-c_w_tap21 tap21 VSS 2f
-c_w_tap22 tap22 VSS 2f
-c_w_tap23 tap23 VSS 2f
-c_w_tap24 tap24 VSS 2f
-c_w_tap25 tap25 VSS 2f
-c_w_tap26 tap26 VSS 2f
-c_w_tap27 tap27 VSS 2f
-c_w_tap28 tap28 VSS 2f
-c_w_tap29 tap29 VSS 2f
-c_w_tap30 tap30 VSS 2f
-* each node of the tree: two drains and the wire to the next level
-c_w_sel0_0 sel0_0 VSS 3f
-c_w_sel0_1 sel0_1 VSS 3f
-c_w_sel0_2 sel0_2 VSS 3f
-c_w_sel0_3 sel0_3 VSS 3f
-c_w_sel0_4 sel0_4 VSS 3f
-c_w_sel0_5 sel0_5 VSS 3f
-c_w_sel0_6 sel0_6 VSS 3f
-c_w_sel0_7 sel0_7 VSS 3f
-c_w_sel0_8 sel0_8 VSS 3f
-c_w_sel0_9 sel0_9 VSS 3f
-c_w_sel0_10 sel0_10 VSS 3f
-c_w_sel0_11 sel0_11 VSS 3f
-c_w_sel0_12 sel0_12 VSS 3f
-c_w_sel0_13 sel0_13 VSS 3f
-c_w_sel0_14 sel0_14 VSS 3f
-c_w_sel0_15 sel0_15 VSS 3f
-c_w_sel1_0 sel1_0 VSS 3f
-c_w_sel1_1 sel1_1 VSS 3f
-c_w_sel1_2 sel1_2 VSS 3f
-c_w_sel1_3 sel1_3 VSS 3f
-c_w_sel1_4 sel1_4 VSS 3f
-c_w_sel1_5 sel1_5 VSS 3f
-c_w_sel1_6 sel1_6 VSS 3f
-c_w_sel1_7 sel1_7 VSS 3f
-c_w_sel2_0 sel2_0 VSS 3f
-c_w_sel2_1 sel2_1 VSS 3f
-c_w_sel2_2 sel2_2 VSS 3f
-c_w_sel2_3 sel2_3 VSS 3f
-c_w_sel3_0 sel3_0 VSS 3f
-c_w_sel3_1 sel3_1 VSS 3f
+c_w_cmtrim cmtrim VSS 5f
 
 .ends bias

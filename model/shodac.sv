@@ -19,7 +19,7 @@ module shodac_analog (
     real trim_fit       = 8;
     real vcm            = 0.3;
     real offset_fit     = 16;
-    real tap_step       = 0.5e-3;
+    real offset_step    = 0.65e-3;
     real dac_zero       = 0.0;
     real dac_weight [10];
     real int_pole       = 0.2;
@@ -41,7 +41,7 @@ module shodac_analog (
     endfunction
 
     function automatic real vcm_now();
-        return vcm + (offset - offset_fit) * tap_step;
+        return vcm + (offset - offset_fit) * offset_step;
     endfunction
 
     // the charge of share k is scaled so that one-hot code 2^k ends at dac_weight_k.
@@ -63,7 +63,7 @@ module shodac_analog (
     endfunction
 
     task automatic load_parameters();
-        string names [25] = '{"partial", "vref", "trim_fit", "vcm", "offset_fit", "tap_step", "dac_zero",
+        string names [25] = '{"partial", "vref", "trim_fit", "vcm", "offset_fit", "offset_step", "dac_zero",
                              "dac_weight0", "dac_weight1", "dac_weight2", "dac_weight3", "dac_weight4",
                              "dac_weight5", "dac_weight6", "dac_weight7", "dac_weight8", "dac_weight9",
                              "int_pole", "int_gain", "int_offset", "hold_offset",
@@ -102,7 +102,7 @@ module shodac_analog (
             else if (name == "trim_fit")       trim_fit = value;
             else if (name == "vcm")            vcm = value;
             else if (name == "offset_fit")     offset_fit = value;
-            else if (name == "tap_step")       tap_step = value;
+            else if (name == "offset_step")    offset_step = value;
             else if (name == "dac_zero")       dac_zero = value;
             else if (name == "int_pole")       int_pole = value;
             else if (name == "int_gain")       int_gain = value;

@@ -78,14 +78,14 @@ def test_line_missing_or_garbled_input_fails(x, y):
         fit.line(x, y)
 
 
-def test_tap_step_from_two_codes_either_order():
-    assert fit.tap_step([16, 24], [0.3000, 0.3040]) == pytest.approx(0.5e-3)
-    assert fit.tap_step([24, 16], [0.3040, 0.3000]) == pytest.approx(0.5e-3)
+def test_offset_step_from_two_codes_either_order():
+    assert fit.offset_step([16, 24], [0.3000, 0.3040]) == pytest.approx(0.5e-3)
+    assert fit.offset_step([24, 16], [0.3040, 0.3000]) == pytest.approx(0.5e-3)
 
 
-def test_tap_step_from_one_code_fails():
+def test_offset_step_from_one_code_fails():
     with pytest.raises(ValueError):
-        fit.tap_step([16, 16], [0.3, 0.3])
+        fit.offset_step([16, 16], [0.3, 0.3])
 
 
 def one_hot(vref=0.8, zero=1e-3, growth=2.0):

@@ -82,3 +82,77 @@ def test_low_pa_reading_is_the_last_update_after_the_step(monkeypatch):
     assert low_window[1:] == pytest.approx(modulator.held(6 + 3 - 1))
     assert captured["stop_ns"] == pytest.approx(low_window[2] + 1.0)
     assert currents == {1023: pytest.approx(1.0)} and low_pa == pytest.approx(2.0)
+
+
+class FakeCorner:
+    def __init__(self, root, name="tt_027C_1v80", netlist_text="r1 a b 1k\n"):
+        self.name = name
+        self.folder = root / "spec" / "transfer" / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = root / f"{name}_header.spice"
+        self.header.write_text(f"* {name}\n.option seed=1\n")
+        self.netlist = root / f"{name}_cells.spice"
+        self.netlist.write_text(netlist_text)
+
+
+def counted_search(monkeypatch):
+    from shodac import trim
+    searches = []
+
+    def search(corner, low_pa_updates=modulator.LOW_PA_UPDATES):
+        searches.append(corner.folder)
+        return modulator.Trim((5, 12), {trim.LOW_CODE: 3.5, trim.HIGH_CODE: 21.3},
+                              {0: 0.66, trim.LOW_CODE: 3.07, trim.HIGH_CODE: 20.01}, 19.98)
+
+    monkeypatch.setattr(modulator, "trim_search", search)
+    return searches
+
+
+def test_a_second_bench_reads_the_trim_of_the_first(tmp_path, monkeypatch):
+    searches = counted_search(monkeypatch)
+    first = modulator.shared_trim(FakeCorner(tmp_path))
+    corner = FakeCorner(tmp_path)
+    corner.folder = tmp_path / "spec" / "startup" / corner.name
+    corner.folder.mkdir(parents=True)
+    second = modulator.shared_trim(corner)
+    assert len(searches) == 1
+    assert (second.gain, second.offset, second.low_pa) == (first.gain, first.offset, first.low_pa)
+    assert second.confirmed == first.confirmed and second.untrimmed == first.untrimmed
+
+
+def test_a_changed_netlist_or_sample_searches_again(tmp_path, monkeypatch):
+    searches = counted_search(monkeypatch)
+    modulator.shared_trim(FakeCorner(tmp_path))
+    modulator.shared_trim(FakeCorner(tmp_path, netlist_text="r1 a b 2k\n"))
+    sample = FakeCorner(tmp_path)
+    sample.header.write_text("* tt_027C_1v80\n.option seed=2\n")
+    modulator.shared_trim(sample)
+    assert len(searches) == 3
+
+
+def test_a_garbled_stored_trim_fails(tmp_path, monkeypatch):
+    counted_search(monkeypatch)
+    corner = FakeCorner(tmp_path)
+    modulator.shared_trim(corner)
+    (stored,) = (tmp_path / "spec" / "trim").glob("*.json")
+    stored.write_text(stored.read_text().replace('"gain": 5', '"gain": "five"'))
+    with pytest.raises(bench.BenchError):
+        modulator.shared_trim(corner)
+
+
+def test_a_failed_search_stores_nothing(tmp_path, monkeypatch):
+    def failing(corner, low_pa_updates=modulator.LOW_PA_UPDATES):
+        raise bench.BenchError("ngspice exit 1")
+
+    monkeypatch.setattr(modulator, "trim_search", failing)
+    with pytest.raises(bench.BenchError):
+        modulator.shared_trim(FakeCorner(tmp_path))
+    assert not list((tmp_path / "spec" / "trim").glob("*.json"))
+
+
+def test_netlists_that_differ_only_in_comments_share_the_trim(tmp_path, monkeypatch):
+    searches = counted_search(monkeypatch)
+    modulator.shared_trim(FakeCorner(tmp_path, netlist_text="* The cells of bench transfer\nr1 a b 1k\n"))
+    modulator.shared_trim(FakeCorner(tmp_path, netlist_text="* The cells of bench fullscale\nr1 a b 1k\n"))
+    modulator.shared_trim(FakeCorner(tmp_path, netlist_text="* The cells of bench startup\nr1 a b 2k\n"))
+    assert len(searches) == 2

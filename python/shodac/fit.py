@@ -35,7 +35,7 @@ def line(x, y):
     return float(slope), float(-intercept / slope)
 
 
-def tap_step(codes, levels):
+def offset_step(codes, levels):
     """VCM change per offset code from levels read at two or more offset codes."""
     slope, _ = line(codes, levels)
     return slope

@@ -1,7 +1,6 @@
 from . import bench, linearity, modulator, trim
 
 HOLD_UPDATES = 6
-LOW_PA_UPDATES = 3
 
 
 def at_trim_point(corner):
@@ -11,13 +10,14 @@ def at_trim_point(corner):
 def measure(corner):
     # at 27 C and 1.8 V the confirming run is the corner itself, so it reads the full scale too
     typical = at_trim_point(corner)
-    result = modulator.trim_search(corner, low_pa_updates=LOW_PA_UPDATES if typical else 0)
+    result = modulator.shared_trim(corner)
 
     if typical:
         fs_high, fs_low = result.confirmed[trim.HIGH_CODE], result.low_pa
     else:
         readings, _, fs_low = modulator.read_codes(corner, "corner", [(trim.HIGH_CODE, HOLD_UPDATES)], result.gain,
-                                                   result.offset, at_trim_point=False, low_pa_updates=LOW_PA_UPDATES)
+                                                   result.offset, at_trim_point=False,
+                                                   low_pa_updates=modulator.LOW_PA_UPDATES)
         fs_high = readings[trim.HIGH_CODE]
 
     print(f"gain_code = {result.gain}")

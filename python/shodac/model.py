@@ -1,3 +1,4 @@
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -39,7 +40,7 @@ LONG_TONE_UPDATES = 8192
 LONG_TONE_PERIODS = 1023
 RAMP_UPDATES = 3
 
-PARAMETERS = ["vref", "trim_fit", "vcm", "offset_fit", "tap_step", "dac_zero"]
+PARAMETERS = ["vref", "trim_fit", "vcm", "offset_fit", "offset_step", "dac_zero"]
 PARAMETERS += [f"dac_weight{bit}" for bit in range(bench.CODE_BITS)]
 PARAMETERS += ["int_pole", "int_gain", "int_offset", "hold_offset", "vtoi_gain", "vtoi_zero", "vtoi_crossover",
                "vtoi_floor"]
@@ -52,8 +53,8 @@ def levels(corner):
     """VREF and VCM at the fitted codes, and the VCM change per offset code."""
     vref, vcm = modulator.bias_levels(corner, GAIN_CODE, OFFSET_CODE)
     _, second = modulator.bias_levels(corner, GAIN_CODE, SECOND_OFFSET_CODE)
-    step = fit.tap_step([OFFSET_CODE, SECOND_OFFSET_CODE], [vcm, second])
-    return dict(vref=vref, trim_fit=GAIN_CODE, vcm=vcm, offset_fit=OFFSET_CODE, tap_step=step)
+    step = fit.offset_step([OFFSET_CODE, SECOND_OFFSET_CODE], [vcm, second])
+    return dict(vref=vref, trim_fit=GAIN_CODE, vcm=vcm, offset_fit=OFFSET_CODE, offset_step=step)
 
 
 def tracking(update):
@@ -252,10 +253,16 @@ def model_codes(steps, lead):
     return codes
 
 
-def compare(corner, parameter_file):
+def transistor_codes(corner):
+    """Held output current of the whole modulator's transistors at the five codes."""
+    transistors, _, _ = modulator.read_codes(corner, "modulator", sequence(), GAIN_CODE, OFFSET_CODE,
+                                             at_trim_point=False)
+    return transistors
+
+
+def compare(corner, parameter_file, transistors):
     """Held output current at the five codes, transistors against the model on the same schedule."""
     steps = sequence()
-    transistors, _, _ = modulator.read_codes(corner, "modulator", steps, GAIN_CODE, OFFSET_CODE, at_trim_point=False)
     means = run_model(corner.folder, "compare", model_codes(steps, MODEL_LEAD_UPDATES), parameter_file)
     last = np.cumsum([updates for _, updates in steps]) - 1 + MODEL_LEAD_UPDATES
     model_ma = means[last] * 1e3
@@ -275,14 +282,19 @@ def tone(folder, parameter_file, name="tone", updates=TONE_UPDATES, periods=TONE
 
 
 def measure(corner):
-    parameters = block_parameters(corner)
+    # the whole modulator's run needs nothing from the block runs, so it runs beside them: two
+    # ngspice runs at once, which keeps this bench, the one that the planted fault reruns, short
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        modulator_run = pool.submit(transistor_codes, corner)
+        parameters = block_parameters(corner)
+        transistors = modulator_run.result()
     parameter_file = corner.folder / "model.par"
     parameter_file.write_text(parameter_text(parameters, corner.name))
     for name in PARAMETERS:
         print(f"parameter {name} {parameters[name]:.6g}")
 
     compile_model(corner.folder)
-    print(f"error_pct = {compare(corner, parameter_file):.4f}")
+    print(f"error_pct = {compare(corner, parameter_file, transistors):.4f}")
     sfdr, _ = tone(corner.folder, parameter_file)
     print(f"tone at {TONE_PERIODS / TONE_UPDATES * UPDATE_RATE_HZ / 1e3:.2f} kHz, {TONE_UPDATES} updates")
     print(f"sfdr_db = {sfdr:.2f}")

@@ -1,3 +1,9 @@
+import fcntl
+import hashlib
+import json
+import pathlib
+import threading
+
 from . import bench, trim
 
 INTEGRATOR_GAIN = 1.0 / 8.0
@@ -9,6 +15,8 @@ OFFSET_BITS = 5
 # first code settled from .ic, each later code held for enough transfers to leave p^4 or less
 TRIM_STEPS = [(trim.LOW_CODE, 3), (trim.HIGH_CODE, 5)]
 CONFIRM_STEPS = [(0, 3), (trim.LOW_CODE, 4), (trim.HIGH_CODE, 5)]
+# the confirming run then holds 1023 with the PA node at 0.4 V, for the full scale at low headroom
+LOW_PA_UPDATES = 3
 
 
 def settled_vint(code, vref_volts, vcm_volts):
@@ -51,9 +59,23 @@ def corner_settings(at_trim_point):
     return f".temp {bench.TRIM_TEMP:g}\n.param vdd={bench.TRIM_VDD:g}\n"
 
 
+_LEVELS = {}
+_LEVELS_LOCK = threading.Lock()
+
+
 def bias_levels(corner, gain_code, offset_code, at_trim_point=False):
     """VREF and VCM with the average load of the dac, from an operating point of the bias cell and
-    the reference buffer. Runs start from them, because VCM follows the resistor corner by up to 15 %."""
+    the reference buffer. Runs start from them, because VCM follows the resistor corner by up to 15 %.
+    Each set of codes is run once a bench, and one run at a time, because the model bench runs the
+    whole modulator beside its block runs in the same folder."""
+    key = (str(corner.folder), gain_code, offset_code, at_trim_point)
+    with _LEVELS_LOCK:
+        if key not in _LEVELS:
+            _LEVELS[key] = _run_levels(corner, gain_code, offset_code, at_trim_point)
+        return _LEVELS[key]
+
+
+def _run_levels(corner, gain_code, offset_code, at_trim_point):
     text = f"""bias levels at {corner.name}, gain {gain_code}, offset {offset_code}
 .include {corner.header}
 {corner_settings(at_trim_point)}.include {corner.netlist}
@@ -186,11 +208,12 @@ class Trim:
         self.low_pa = low_pa
 
 
-def trim_search(corner, low_pa_updates=0):
+def trim_search(corner, low_pa_updates=LOW_PA_UPDATES):
     """Gain and offset codes at 27 C and 1.8 V with the corner's process and sample: a run at the
     default codes reads codes 128 and 1023, and a confirming run at the chosen codes reads 0, 128
-    and 1023. A second confirming run follows only if the first points more than one code away in
-    either trim, because a one-code move is the rounding of the two-point estimate."""
+    and 1023, then holds 1023 while the PA node steps to 0.4 V. A second confirming run follows only
+    if the first points more than one code away in either trim, because a one-code move is the
+    rounding of the two-point estimate."""
     default = (trim.DEFAULT_GAIN, trim.DEFAULT_OFFSET)
     first, _, _ = read_codes(corner, "trim_default", TRIM_STEPS, *default, at_trim_point=True)
     confirmed, low = {}, {}
@@ -204,3 +227,65 @@ def trim_search(corner, low_pa_updates=0):
         codes = again
     chosen = trim.best(confirmed)
     return Trim(chosen, first, confirmed[chosen], low[chosen])
+
+
+def trim_key(corner):
+    """What a trim search depends on: the corner, the text of every file its decks read (the
+    header carries the process and the mismatch seed), and the schedule of its runs."""
+    digest = hashlib.sha256()
+    files = [corner.header, corner.netlist, bench.ROOT / "cells/shodac.spice", bench.ROOT / "benches/fixture.spice",
+             bench.ROOT / "cells/sequencer_cosim.spice", bench.ROOT / "build/rtl" / bench.COSIM_FILE,
+             pathlib.Path(__file__), pathlib.Path(trim.__file__), pathlib.Path(bench.__file__)]
+    for path in files:
+        digest.update(str(path.name).encode())
+        data = pathlib.Path(path).read_bytes()
+        if path.suffix == ".spice":
+            # comment lines change no simulation; signoff's netlist names the bench in its first line
+            data = b"\n".join(line for line in data.splitlines() if not line.lstrip().startswith(b"*"))
+        digest.update(data)
+    digest.update(repr((corner.name, TRIM_STEPS, CONFIRM_STEPS, LOW_PA_UPDATES, trim.DEFAULT_GAIN,
+                        trim.DEFAULT_OFFSET)).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_trim(corner):
+    """The trim of one die at one corner, run once for every bench that needs it.
+
+    fullscale, transfer and startup all trim the same die at 27 C and 1.8 V. The first of them to
+    ask runs the search in its own folder and writes the outcome beside the benches' folders, under
+    a key of everything the search reads; the others wait on the lock and read it. A search that
+    fails writes nothing, so the next bench runs its own."""
+    store = corner.folder.parent.parent / "trim"
+    store.mkdir(parents=True, exist_ok=True)
+    key = trim_key(corner)
+    result_file = store / f"{corner.name}_{key}.json"
+    with open(store / f"{corner.name}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result_file.is_file():
+            stored = json.loads(result_file.read_text())
+            print(f"trim of {corner.name} read from {result_file}, searched in {stored['folder']}")
+            return trim_from_record(stored)
+        result = trim_search(corner)
+        record = dict(folder=str(corner.folder), gain=result.gain, offset=result.offset, low_pa=result.low_pa,
+                      untrimmed={str(code): value for code, value in result.untrimmed.items()},
+                      confirmed={str(code): value for code, value in result.confirmed.items()})
+        partial = result_file.with_suffix(".part")
+        partial.write_text(json.dumps(record, indent=1))
+        partial.replace(result_file)
+        print(f"trim of {corner.name} searched here and written to {result_file}")
+        return result
+
+
+def trim_from_record(record):
+    try:
+        untrimmed = {int(code): float(value) for code, value in record["untrimmed"].items()}
+        confirmed = {int(code): float(value) for code, value in record["confirmed"].items()}
+        codes = (int(record["gain"]), int(record["offset"]))
+        low_pa = float(record["low_pa"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise bench.BenchError(f"stored trim is unreadable: {error!r}") from None
+    trim.scale(codes[0])
+    trim.check_offset(codes[1])
+    if set(confirmed) != {code for code, _ in CONFIRM_STEPS} or set(untrimmed) != {code for code, _ in TRIM_STEPS}:
+        raise bench.BenchError("stored trim lacks a reading")
+    return Trim(codes, untrimmed, confirmed, low_pa)

@@ -88,7 +88,7 @@ def settle_us(time_ns, current_ma, release_ns, end_ns, band_ma=BAND_MA):
 
 
 def measure(corner):
-    result = modulator.trim_search(corner)
+    result = modulator.shared_trim(corner)
     gain_code, offset_code = result.gain, result.offset
     modulator.simulate(corner, "startup", deck(corner, gain_code, offset_code))
 

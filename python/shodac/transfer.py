@@ -2,12 +2,14 @@ from . import bench, linearity, modulator
 
 CODES = [0, 128, 320, 512, 704, 1023]
 RIPPLE_CODES = [512, 1023]
-FIRST_UPDATES = 3
+# the first code starts from .ic with the V-to-I array still cut off at ff_085C_1v98, where it
+# leaves cutoff only in the third update, so it is held as long as every later code
+FIRST_UPDATES = 5
 HOLD_UPDATES = 5
 
 
 def measure(corner):
-    result = modulator.trim_search(corner)
+    result = modulator.shared_trim(corner)
     gain_code, offset_code = result.gain, result.offset
 
     sequence = [(code, FIRST_UPDATES if not index else HOLD_UPDATES) for index, code in enumerate(CODES)]

@@ -18,7 +18,7 @@ Two static trims are chosen once at 27 C and 1.8 V and then held.
 | Pins | Range | Step | Reset value |
 |---|---|---|---|
 | TRIM[3:0] | R_ref x (0.88 + 0.016 x TRIM) | 1.6 % of full scale | 8 |
-| OFFSET[4:0] | VCM tap, -8.0 to +7.5 mV at SENSE | 0.5 mV (0.1 mA) | 16 |
+| OFFSET[4:0] | VCM, -10.4 to +9.75 mV at SENSE | 0.65 mV (0.13 mA) | 16 |
 
 A first reading at the reset values takes the current at codes 128 and 1023. The offset code follows from the pedestal of the straight line through them and the gain code from its slope, because code 0 itself may sit in a dead zone. A confirming reading at codes 0, 128 and 1023 checks the result against 0.65 mA at code 0 and 20 mA at code 1023. `python/shodac/trim.py` holds the procedure.
 
@@ -28,7 +28,7 @@ RESETN low holds the code register at zero while the sequence keeps running, so 
 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
-| bias | `cells/bias.spice` | VDD VSS IREF TRIM0..3 OFFSET0..4 VREFRAW VCM FB SENSE IBREF IBINT IBVTOI IFEED | cascoded mirrors of IREF into R_ref (trimmed), R_cm with 32 VCM taps and their selector, and R_ls, three 5 uA sinks, 40 uA reference feed |
+| bias | `cells/bias.spice` | VDD VSS IREF TRIM0..3 OFFSET0..4 VREFRAW VCM FB SENSE IBREF IBINT IBVTOI IFEED | cascoded mirrors of IREF into R_ref (trimmed), R_cm with a 5-bit offset current into its foot, and R_ls, three 5 uA sinks, 40 uA reference feed |
 | refbuf | `cells/refbuf.spice` | VDD VSS VIN OUT INN IB | folded-cascode follower, compensated by 50 pF of MIM on OUT |
 | core | `cells/core.spice` | VDD VSS CLK BIT SHARE XFER RST VREF VCM VINT VINTFB SUM VOUT IB | `dac.spice` (C1, C2, Cd, switches, phase generator, enable latches), `integrator.spice` (two-stage Miller OTA, CF = 2 pF, CL = 7 pF) and `hold.spice` (5 kohm, transmission gate with dummies, CH = 4 pF) |
 | vtoi | `cells/vtoi.spice` | VDD VSS VINT FB SENSE IOUT PGND IB | two-stage Miller OTA with a matched level-shift copy on its reference input, nfet_01v8 finger array, Rsense |

@@ -28,7 +28,7 @@ after trim, where the pedestal P0 = 0.65 mA keeps the output array conducting at
 | RESETN | input | CMOS | low holds the code at zero while the sequence runs |
 | CODE[9:0] | input | CMOS | output code, latched on the falling clock edge in clock 12 |
 | TRIM[3:0] | input | CMOS, static | full-scale trim, R_ref x (0.88 + 0.016 x TRIM), reset value 8 |
-| OFFSET[4:0] | input | CMOS, static | pedestal trim, VCM tap 0.5 mV a step at SENSE (0.1 mA), reset value 16 |
+| OFFSET[4:0] | input | CMOS, static | pedestal trim, VCM 0.65 mV a step at SENSE (0.13 mA), reset value 16 |
 
 ## Update timing
 
@@ -47,7 +47,7 @@ The code is latched on the falling edge in clock 12, half a clock before its LSB
 Both trims are chosen once at 27 C and 1.8 V and then held.
 
 1. With TRIM = 8 and OFFSET = 16, read IOUT at codes 128 and 1023, each once it has settled (four and five updates).
-2. Draw the straight line through both readings. Its value at code 0 gives the offset code (0.1 mA a step toward 0.65 mA), its slope the gain code (1.6 % of full scale a step toward 20 mA at code 1023). Code 0 itself is not used, because it may sit in a dead zone before trim.
+2. Draw the straight line through both readings. Its value at code 0 gives the offset code (0.13 mA a step toward 0.65 mA), its slope the gain code (1.6 % of full scale a step toward 20 mA at code 1023). Code 0 itself is not used, because it may sit in a dead zone before trim.
 3. Apply both codes and read codes 0, 128 and 1023 to confirm. Repeat once if either code is more than one step away.
 
 `python/shodac/trim.py` holds the procedure, and every bench of the modulator uses it.
@@ -129,7 +129,7 @@ The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). A self-checki
 
 ## Model
 
-`model/shodac.sv` is a real-number model of the whole modulator around the sequencer. It converts the bits that the sequencer's enables shift in with the ten measured bit weights, steps the integrator once an update with its pole and gain, holds the output through clocks 11 and 12, and follows the held level with a first-order V-to-I response. The model bench fits every parameter at the run's corner from short block runs (the bias levels and one tap step from operating points, the weights, integrator and hold from one run of the core, the V-to-I gain and zero from a DC sweep and its crossover from an AC run) and compares the model with the whole modulator's transistors at codes 128, 320, 512, 704 and 1023.
+`model/shodac.sv` is a real-number model of the whole modulator around the sequencer. It converts the bits that the sequencer's enables shift in with the ten measured bit weights, steps the integrator once an update with its pole and gain, holds the output through clocks 11 and 12, and follows the held level with a first-order V-to-I response. The model bench fits every parameter at the run's corner from short block runs (the bias levels and one offset step from operating points, the weights, integrator and hold from one run of the core, the V-to-I gain and zero from a DC sweep and its crossover from an AC run) and compares the model with the whole modulator's transistors at codes 128, 320, 512, 704 and 1023.
 
 The parameters below were fitted at tt_027C_1v80 in the CI run on commit 268dc5a, at the reset trim codes (gain 8, offset 16).
 
@@ -137,7 +137,7 @@ The parameters below were fitted at tt_027C_1v80 in the CI run on commit 268dc5a
 |---|---|---|
 | vref | 0.8236 V | 0.8 V |
 | vcm | 0.3060 V | 0.3 V |
-| tap_step | 0.511 mV | 0.5 mV |
+| offset_step | 0.511 mV | 0.5 mV |
 | dac_zero | -0.00548 of VREF | 0 |
 | dac_weight0 to dac_weight9 | 0.000985 to 0.504007 of VREF | 2^k / 1024 |
 | int_pole | 0.1980 | 0.2 |

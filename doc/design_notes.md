@@ -211,3 +211,11 @@ The first 1024-code record on the model read a DNL of 0.80 LSB at the step from 
 ## Loop gain of the reference buffer
 
 The loop-gain plot drawn for the datasheet shows the reference buffer's loop gain flat at about 20 dB below 100 kHz (the pm_refbuf deck prints a DC loop gain of 9.6, 10.7 and 11.8 at ss, tt and ff), where a folded-cascode follower would be expected near 60 dB. An operating point of the bias level deck of the CI run at tt gives VREF 0.7875 V against VREFRAW 0.7853 V, 2.2 mV apart, so the whole modulator does not show the 9 % error that a loop gain of 10 would leave. Either the deck's loop break reads the gain low or the buffer's DC accuracy comes from elsewhere, and that has not been found. It must be settled before the reference buffer is drawn.
+
+## Offset trim by current
+
+The VCM tap multiplexer of the bias cell (a five-level tree of 62 nfets with ten inverters, 82 devices) carried no current, but every one of its devices was evaluated at every solver iteration, and device evaluation takes about two thirds of a modulator run (ngspice's `acct` on 600 ns of the trim deck: 18.4 s of 27.3 s in the load). The offset trim is now a 5-bit current: binary pfet sources of 1/16 to one 5 uA unit from the bias cell's pbias mirror, each behind a pfet switch, feed a resistor at the foot of R_cm, and VCM is the top of R_cm. The eight 5 uA units of the reference feed became one device of the same total width. The bias cell went from 134 to 58 transistors, and the first trim deck of the fullscale bench at typical, with the kit's spinit, ran in 144.6 CPU-s against 202.7 before (29 % less); at the same codes the two cells read 3.5653 against 3.5614 mA at code 128 and 21.3218 against 21.3137 mA at code 1023. Device bypass (`.option bypass=1`) saved another 15 % but moved the code-128 reading by 0.15 mA, so it is not used.
+
+The trim resistor first got 1/32 of a unit for its LSB source (W = 1.25 um); the narrow-width effect made that source 10 % strong, and the step from code 15 to 16 was 0.34 mV against 0.57 mV for code 0 to 1. With 1/16 of a unit (W = 2.5 um at L = 20 um) the steps at typical read 0.550 mV (code 0 to 1), 0.493, 0.511 and 0.512 mV a code for the three upper bits, from operating points of the bias cell with the reference buffer.
+
+The step is 0.65 mV rather than the planned 0.5 mV. The offsets at SENSE sum to about 2.6 mV at one sigma on the drawn core (the integrator amplifier gives 2.1 mV against the planned 1 mV, see above), so 32 steps of 0.65 mV (-10.4 to +9.75 mV about code 16) span four sigma, where 0.5 mV steps covered three and left sample 9 of the CI on commit 268dc5a beyond code 0. This is the third attempt at the error on mismatch; its figures are in `signoff/pending` until CI has run it. The half step leaves 0.065 mA of pedestal error, inside the 0.5 to 0.8 mA that the V-to-I loop's crossover is checked for. At typical the operating points read 0.667 mV a step and VCM 306.03 mV at code 16 (306.01 mV for tap 16 before).
