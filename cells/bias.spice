@@ -54,25 +54,27 @@ xmp_inv3 trimb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xmn_inv3 trimb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 
 * reference resistor, trim segments at the ground end
-xr_ref0 VREFRAW rf0 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref1 rf0 rf1 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref2 rf1 rf2 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref3 rf2 rf3 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref4 rf3 rf4 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref5 rf4 rf5 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref6 rf5 rf6 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref7 rf6 rf7 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref8 rf7 rf8 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref9 rf8 rf9 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_ref10 rf9 rt3 sky130_fd_pr__res_generic_po w=2 l=516.249 ; 140.8 kohm in 11 pieces, w 2 um as every resistor here
-xr_trim3 rt3 rt2 sky130_fd_pr__res_generic_po w=2 l=825.9983 ; 2.56 kohm x 8
-xmn_sw3 rt3 trimb3 rt2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3% of the 2.56 kohm step
-xr_trim2 rt2 rt1 sky130_fd_pr__res_generic_po w=2 l=412.9992 ; 2.56 kohm x 4
-xmn_sw2 rt2 trimb2 rt1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3% of the 2.56 kohm step
-xr_trim1 rt1 rt0 sky130_fd_pr__res_generic_po w=2 l=206.4996 ; 2.56 kohm x 2
-xmn_sw1 rt1 trimb1 rt0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3% of the 2.56 kohm step
-xr_trim0 rt0 VSS sky130_fd_pr__res_generic_po w=2 l=103.2498 ; 2.56 kohm x 1
-xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3% of the 2.56 kohm step
+* 151.2 kohm at 0.945 of the first cut's 160 kohm: the first cut's modulator read 6.6 % above full scale
+* at the reset code 8 and its trim chose code 5, so the reset code now sits near the trimmed value
+xr_ref0 VREFRAW rf0 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref1 rf0 rf1 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref2 rf1 rf2 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref3 rf2 rf3 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref4 rf3 rf4 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref5 rf4 rf5 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref6 rf5 rf6 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref7 rf6 rf7 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref8 rf7 rf8 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref9 rf8 rf9 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_ref10 rf9 rt3 sky130_fd_pr__res_generic_po w=2 l=487.855 ; 133.06 kohm in 11 pieces, w 2 um as every resistor here
+xr_trim3 rt3 rt2 sky130_fd_pr__res_generic_po w=2 l=780.5684 ; 2.419 kohm x 8
+xmn_sw3 rt3 trimb3 rt2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3.5% of the 2.419 kohm step
+xr_trim2 rt2 rt1 sky130_fd_pr__res_generic_po w=2 l=390.2842 ; 2.419 kohm x 4
+xmn_sw2 rt2 trimb2 rt1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3.5% of the 2.419 kohm step
+xr_trim1 rt1 rt0 sky130_fd_pr__res_generic_po w=2 l=195.1421 ; 2.419 kohm x 2
+xmn_sw1 rt1 trimb1 rt0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3.5% of the 2.419 kohm step
+xr_trim0 rt0 VSS sky130_fd_pr__res_generic_po w=2 l=97.5711 ; 2.419 kohm x 1
+xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3.5% of the 2.419 kohm step
 
 * common-mode resistor and offset trim
 * vcm = 5 ua x (r_main + r_trim) + offset code x 312.5 na x r_trim, 0.65 mv a step; at code 16 that is

@@ -202,7 +202,7 @@ The hold follows vint with a time constant near 40 ns, longer at ss, and the mod
 
 ## Code 0 at the fast corner
 
-In the CI run on commit 268dc5a the transfer bench read code 0 with 0.51 mA peak to peak within its last update at ff_085C_1v98, against 0.024 and 0.030 mA at tt and ss. A hand rerun of that run's deck up to 1.1 us, with its own `.spiceinit` and IOUT, VOUT, VINT and VREF written out, shows why. The `.ic` sets VINT, VOUT, SUM and VREF but leaves the V-to-I converter to its own start, and at ff the array stays cut off (IOUT near 0.2 uA) for the first two updates while VOUT already sits at its level (0.2838 V, 1 mV peak to peak). In the third update, which the bench reads, IOUT is still rising from 0.28 mA to 0.79 mA, so the reading of 0.653 mA is not settled. Settled, code 0 would read about 0.77 to 0.79 mA, or 3.9 % of full scale against the 5 % limit of the function rows, where the run printed 3.27 % at ff. The first code needs more updates, or an `.ic` that starts the V-to-I loop conducting, before the reading counts. Until the bench is mended this stands in `signoff/pending`.
+In the CI run on commit 268dc5a the transfer bench read code 0 with 0.51 mA peak to peak within its last update at ff_085C_1v98, against 0.024 and 0.030 mA at tt and ss. A hand rerun of that run's deck up to 1.1 us, with its own `.spiceinit` and IOUT, VOUT, VINT and VREF written out, shows why. The `.ic` sets VINT, VOUT, SUM and VREF but leaves the V-to-I converter to its own start, and at ff the array stays cut off (IOUT near 0.2 uA) for the first two updates while VOUT already sits at its level (0.2838 V, 1 mV peak to peak). In the third update, which the bench reads, IOUT is still rising from 0.28 mA to 0.79 mA, so the reading of 0.653 mA is not settled. Settled, code 0 would read about 0.77 to 0.79 mA, or 3.9 % of full scale against the 5 % limit of the function rows, where the run printed 3.27 % at ff. The first code needs more updates, or an `.ic` that starts the V-to-I loop conducting, before the reading counts. The bench now holds it for five updates (below, under the second pass on sign-off time).
 
 ## Model linearity record
 
@@ -219,3 +219,18 @@ The VCM tap multiplexer of the bias cell (a five-level tree of 62 nfets with ten
 The trim resistor first got 1/32 of a unit for its LSB source (W = 1.25 um); the narrow-width effect made that source 10 % strong, and the step from code 15 to 16 was 0.34 mV against 0.57 mV for code 0 to 1. With 1/16 of a unit (W = 2.5 um at L = 20 um) the steps at typical read 0.550 mV (code 0 to 1), 0.493, 0.511 and 0.512 mV a code for the three upper bits, from operating points of the bias cell with the reference buffer.
 
 The step is 0.65 mV rather than the planned 0.5 mV. The offsets at SENSE sum to about 2.6 mV at one sigma on the drawn core (the integrator amplifier gives 2.1 mV against the planned 1 mV, see above), so 32 steps of 0.65 mV (-10.4 to +9.75 mV about code 16) span four sigma, where 0.5 mV steps covered three and left sample 9 of the CI on commit 268dc5a beyond code 0. This is the third attempt at the error on mismatch; its figures are in `signoff/pending` until CI has run it. The half step leaves 0.065 mA of pedestal error, inside the 0.5 to 0.8 mA that the V-to-I loop's crossover is checked for. At typical the operating points read 0.667 mV a step and VCM 306.03 mV at code 16 (306.01 mV for tap 16 before).
+
+## Sign-off time, second pass
+
+The landing CI of commit 7b72d5e did not finish within two hours: the spec check alone took 5679 s, and the planted faults ran after it. Its run order shows why the wall time exceeded the CPU time over eight: signoff queues runs in the order of the rows, the specification's rows first, so the three start-up runs (26 minutes each) began 57 minutes in and ran for the last 17 minutes beside little else. Besides the offset trim above:
+
+- fullscale, transfer and startup each ran their own trim search at every corner, three times the same two runs for one die. The first of them now runs it and writes the outcome beside the bench folders under a key of everything the search reads (corner, header with its mismatch seed, netlist without comment lines, top level, fixture, sequencer, the Python of the search); the others wait on a lock and read it. The confirming run always holds full scale for three updates at 0.4 V on the PA node, which the fullscale bench needs at typical. `signoff sim` of transfer, fullscale and startup at ff_085C_1v98 ran one search (6 minutes) for the three.
+- The model bench runs the whole modulator's five codes beside its block runs, as a second ngspice run at once, so that the planted fault that reruns it takes about as long as its longest block run.
+- The start-up rows come first among the project's own rows, so the start-up runs are queued before the dnl corners and the tracking margin.
+- Tried and not kept: `.option bypass=1` (15 % faster, moved the code-128 reading by 0.15 mA); abstol 1e-11 and vntol 1e-5 (no change in run time, 129 to 132 CPU-s for the same deck). The dnl reading needs reltol 1e-4: sample 4 read 0.181 LSB at 1e-4 and 0.197, 0.169 and 0.133 LSB at 2e-4, 3e-4 and 5e-4; sample 2 read 0.287 LSB at 1e-4 and 0.662 LSB at 3e-4, so the looser tolerances misread by up to 0.38 LSB while saving only about a quarter of the run (282 against about 400 CPU-s).
+
+The transfer bench now holds its first code, 0, for five updates. In a `signoff sim` of the transfer bench at ff_085C_1v98 it read 0.7251 mA with 0.0172 mA peak to peak within the read update (0.51 mA before), and an error of 3.63 % of full scale against the 5 % limit.
+
+## Reference resistor against the reset code
+
+The untrimmed full scale read 6.57 % high at typical (21.31 mA at code 1023 at the reset gain code 8, CI on commit 268dc5a), and the trim chose gain code 5 at typical and ff and 4 at ss, all in the lower half of the range. R_ref and its four trim segments are now 0.945 of their first lengths (151.2 kohm nominal, 2.419 kohm a step), so the reset code sits near the trimmed value and the trim keeps room both ways over corners and mismatch. An operating point of the bias cell with the reference buffer and its DAC load at typical gives VREF 0.7825 V at code 8.
