@@ -83,15 +83,18 @@ plots:
 	$(PIP_INSTALL) matplotlib
 	PYTHONPATH=python $(PYTHON) -m shodac.plots build/signoff/shodac/spec doc
 
-# long records on the model, with the parameters that the model bench fits at typical
-MODEL_RUN := build/signoff/shodac.sim.model/spec/model/tt_027C_1v80
+# long records on the model, with the parameters that the model bench fits at typical and the bit
+# weights that the dnl bench reads at typical, at its tighter tolerance
+RECORD_SIM := build/model/sim
+MODEL_RUN := $(RECORD_SIM)/spec/model/tt_027C_1v80
+DNL_RUN := $(RECORD_SIM)/spec/dnl/tt_027C_1v80
 
 build/model/typical.par: cells/bias.spice cells/refbuf.spice cells/vtoi.spice cells/core.spice cells/dac.spice \
 		cells/integrator.spice cells/hold.spice build/extracted/core_merged.spice python/shodac/model.py \
 		python/shodac/fit.py | all python
-	signoff sim signoff/shodac.toml model --corner tt_027C_1v80 --samples 0
+	signoff sim signoff/shodac.toml model dnl --corner tt_027C_1v80 --samples 0 --out $(RECORD_SIM)
 	mkdir -p $(@D)
-	cp $(MODEL_RUN)/model.par $@
+	PYTHONPATH=python $(PYTHON) -m shodac.model weights $(DNL_RUN)/command.log $(MODEL_RUN)/model.par $@
 
 model-linearity: build/model/typical.par
 	PYTHONPATH=python $(PYTHON) -m shodac.model linearity $< build/model/linearity.csv

@@ -77,8 +77,8 @@ xr_trim0 rt0 VSS sky130_fd_pr__res_generic_po w=2 l=97.5711 ; 2.419 kohm x 1
 xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 ohm on, 3.5% of the 2.419 kohm step
 
 * common-mode resistor and offset trim
-* vcm = 5 ua x (r_main + r_trim) + offset code x 312.5 na x r_trim, 0.65 mv a step; at code 16 that is
-* 5 ua x (r_main + 2 r_trim), 103 ohm below the 60 kohm level shift, which gives the 0.65 ma pedestal at typical
+* vcm = 5 ua x (r_main + r_trim) + offset code x i_lsb x r_trim, 0.7 mv a step at typical; at code 16
+* that is 306 mv at typical, 0.5 mv below the 60 kohm level shift, which gives the 0.65 ma pedestal
 xr_cm0 VCM rc0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm1 rc0 rc1 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm2 rc1 rc2 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
@@ -90,8 +90,8 @@ xr_cm7 rc6 rc7 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the 
 xr_cm8 rc7 rc8 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm9 rc8 rc9 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm10 rc9 rc10 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
-xr_cm11 rc10 cmtrim sky130_fd_pr__res_generic_po w=2 l=29.7197 ; 737 ohm, brings vcm at code 16 to 59.897 kohm x 5 ua
-xr_trim_cm cmtrim VSS sky130_fd_pr__res_generic_po w=2 l=83.8930 ; 2.08 kohm, 0.65 mv for the 312.5 na lsb, so 32 codes span 4 sigma of the 2.6 mv offset
+xr_cm11 rc10 cmtrim sky130_fd_pr__res_generic_po w=2 l=23.3477 ; 579 ohm, brings vcm at code 16 to 306 mv at typical, as 59.9 kohm x 5 ua did
+xr_trim_cm cmtrim VSS sky130_fd_pr__res_generic_po w=2 l=83.8930 ; 2.08 kohm, 0.65 mv for a 312.5 na lsb (0.7 mv read at typical), so 32 codes span 4 sigma of the 2.6 mv offset
 
 * offset inverters: a set bit turns its source on
 xmp_offinv0 offsetb0 OFFSET0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, static
@@ -106,13 +106,14 @@ xmp_offinv4 offsetb4 OFFSET4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 xmn_offinv4 offsetb4 OFFSET4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, static
 
 * offset current, binary sources from the pbias mirror into the 2.08 kohm at the foot of r_cm
-* no cascode: at 20 um length the 1.2 v between the trim sources and the cascoded unit moves a
-* 5 ua half-range trim by under 1 %, 0.1 mv, and the chosen code absorbs it
-xmp_off0 poff0 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/16 of the 40/20 unit, 312.5 na; w 2.5 keeps it off the narrow-width effect
-xmp_off1 poff1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of the unit
-xmp_off2 poff2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1/4 of the unit
-xmp_off3 poff3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1/2 of the unit
-xmp_off4 poff4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one unit, 5 ua
+* no cascode: the 1.2 v between the trim sources and the cascoded unit moves a 5 ua half-range
+* trim by about 1 %, 0.1 mv, and the chosen code absorbs it. Short devices keep the gate area on
+* pbias at 160 um2, since pbias charges through its 40/20 diode and sets the bias network's power-up
+xmp_off0 poff0 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; w/l 1/16 of the 40/20 unit, 312.5 na; w 2.5 keeps it off the narrow-width effect
+xmp_off1 poff1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/8 of the unit
+xmp_off2 poff2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.42 l=5 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 ; 1/4 of the unit, w set at typical against bit 0 at l 20
+xmp_off3 poff3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.09 l=5 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; 1/2 of the unit, w set at typical against bit 0
+xmp_off4 poff4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.32 l=5 ad=2.9928 as=2.9928 pd=21.22 ps=21.22 ; one unit, 5 ua, w set at typical against bit 0
 xmp_offsw0 cmtrim offsetb0 poff0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
 xmp_offsw1 cmtrim offsetb1 poff1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
 xmp_offsw2 cmtrim offsetb2 poff2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c

@@ -19,7 +19,7 @@ module shodac_analog (
     real trim_fit       = 8;
     real vcm            = 0.3;
     real offset_fit     = 16;
-    real offset_step    = 0.65e-3;
+    real offset_step    = 0.7e-3;
     real dac_zero       = 0.0;
     real dac_weight [10];
     real int_pole       = 0.2;

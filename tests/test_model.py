@@ -97,3 +97,44 @@ def test_loop_deck_refuses_a_changed_pm_vtoi(tmp_path):
     text = (bench.ROOT / "benches" / "pm_vtoi.sp").read_text().replace("foreach pa 1.0 0.4", "foreach pa 0.4")
     with pytest.raises(bench.BenchError):
         model.loop_deck(text, corner(tmp_path))
+
+
+def dnl_log(weights_mv):
+    lines = ["trim of nothing"]
+    lines += [f"bit {bit}: weight {weight:.5f} mV, dnl +0.0000 LSB" for bit, weight in enumerate(weights_mv)]
+    return "\n".join(lines + ["dnl_lsb = 0.0100"]) + "\n"
+
+
+def test_record_weights_come_from_the_dnl_log_as_shares_of_vref():
+    weights_mv = [0.8 * 2 ** bit for bit in range(10)]
+    weights_mv[9] = 410.0
+    weights = model.dnl_weights(dnl_log(weights_mv))
+    assert weights == pytest.approx(np.array(weights_mv) * 1e-3)
+    text = "# fitted\nvref 0.8\ndac_zero -0.005\ndac_weight0 0.5\ndac_weight9 0.1\nint_pole 0.2\n"
+    out = model.with_dnl_weights(text, weights, "dnl.log")
+    values = dict(line.split() for line in out.splitlines() if not line.startswith("#"))
+    assert float(values["dac_weight9"]) == pytest.approx(0.410 / 0.8)
+    assert float(values["dac_weight0"]) == pytest.approx(0.0008 / 0.8)
+    assert values["int_pole"] == "0.2" and values["dac_zero"] == "-0.005"
+    assert sum(1 for line in out.splitlines() if line.startswith("dac_weight")) == 10
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "garbled", "order"])
+def test_a_missing_doubled_garbled_or_reversed_dnl_weight_fails(change):
+    weights_mv = [0.8 * 2 ** bit for bit in range(10)]
+    text = dnl_log(weights_mv)
+    if change == "missing":
+        text = text.replace("bit 4: weight", "bit four: weight")
+    elif change == "twice":
+        text += "bit 4: weight 12.80000 mV, dnl +0.0000 LSB\n"
+    elif change == "garbled":
+        text = text.replace("weight 12.80000 mV", "weight 12.8x mV")
+    else:
+        text = dnl_log(weights_mv[::-1])
+    with pytest.raises(bench.BenchError):
+        model.dnl_weights(text)
+
+
+def test_record_weights_without_vref_fail():
+    with pytest.raises(bench.BenchError):
+        model.with_dnl_weights("dac_weight0 0.001\n", np.ones(10), "dnl.log")

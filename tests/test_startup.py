@@ -46,14 +46,33 @@ def test_clock_stop_ends_fall_before_a_rising_edge():
 
 
 def test_timeline_order():
-    assert startup.RAMP_NS < startup.FIRST_RELEASE_NS < startup.RESET_NS < startup.STOP_NS
+    assert startup.RAMP_NS < startup.FIRST_RELEASE_NS < startup.POWERUP_END_NS
+    assert startup.RESET_NS < startup.STOP_NS < startup.RESTART_NS < startup.SECOND_RELEASE_NS < startup.END_NS
     assert startup.RESTART_NS - startup.STOP_NS == pytest.approx(1000.0)
     assert startup.SECOND_RELEASE_NS - startup.RESTART_NS == pytest.approx(2000.0)
 
 
 def test_a_settling_time_near_the_limit_fits_after_each_release():
     # a current that enters the band 2.95 us after the release is read, not refused
-    for release, end in ((startup.FIRST_RELEASE_NS, startup.RESET_NS), (startup.SECOND_RELEASE_NS, startup.END_NS)):
+    for release, end in ((startup.FIRST_RELEASE_NS, startup.POWERUP_END_NS),
+                         (startup.SECOND_RELEASE_NS, startup.END_NS)):
         time = np.arange(0.0, end + 0.5, 0.5)
         current = np.where((time >= release) & (time < release + 2950.0), 5.0, 20.0)
         assert startup.settle_us(time, current, release, end) == pytest.approx(2.95, abs=0.002)
+
+
+def test_the_restart_peak_counts_from_the_reset_fall_on():
+    time = np.linspace(0.0, 2000.0, 2001)
+    current = np.full_like(time, 20.0)
+    current[500] = 20.9
+    current[1500] = 20.4
+    assert startup.judged_peak(time, current, 1000.0) == pytest.approx(20.4)
+    assert startup.judged_peak(time, current, 0.0) == pytest.approx(20.9)
+    with pytest.raises(bench.BenchError):
+        startup.judged_peak(time, current, 2500.0)
+
+
+def test_the_restart_run_stops_the_clock_one_update_after_the_reset_fall():
+    assert startup.RESET_NS == pytest.approx(startup.SETTLED_UPDATES * bench.UPDATE_NS)
+    assert 0.0 <= startup.STOP_NS - (startup.RESET_NS + bench.UPDATE_NS) < bench.CLOCK_NS
+    assert startup.SECOND_RELEASE_NS - startup.RESTART_NS == pytest.approx(startup.RESTART_RESET_NS)

@@ -35,9 +35,9 @@ def test_known_answer_gain():
 
 def test_known_answer_offset_and_its_sign():
     slope = (trim.FULL_SCALE_MA - trim.PEDESTAL_MA) / trim.HIGH_CODE
-    # steps of 0.13 mA: a pedestal 0.52 mA high needs four steps down, one 0.39 mA low three steps up
-    assert trim.choose(straight(slope, trim.PEDESTAL_MA + 0.52), 8, 16) == (8, 12)
-    assert trim.choose(straight(slope, trim.PEDESTAL_MA - 0.39), 8, 16) == (8, 19)
+    # steps of 0.14 mA: a pedestal 0.56 mA high needs four steps down, one 0.42 mA low three steps up
+    assert trim.choose(straight(slope, trim.PEDESTAL_MA + 0.56), 8, 16) == (8, 12)
+    assert trim.choose(straight(slope, trim.PEDESTAL_MA - 0.42), 8, 16) == (8, 19)
 
 
 def test_nearest_code_at_both_ends_of_each_range():
@@ -46,9 +46,9 @@ def test_nearest_code_at_both_ends_of_each_range():
     high_gain = trim.scale(8) / (trim.GAIN_BASE + 15.4 * trim.GAIN_STEP)
     assert trim.choose(straight(slope * low_gain, trim.PEDESTAL_MA), 8, 16)[0] == 0
     assert trim.choose(straight(slope * high_gain, trim.PEDESTAL_MA), 8, 16)[0] == 15
-    # 16.4 steps of 0.13 mA down and 15.4 up round to the end codes
-    assert trim.choose(straight(slope, trim.PEDESTAL_MA + 2.132), 8, 16)[1] == 0
-    assert trim.choose(straight(slope, trim.PEDESTAL_MA - 2.002), 8, 16)[1] == 31
+    # 16.4 steps of 0.14 mA down and 15.4 up round to the end codes
+    assert trim.choose(straight(slope, trim.PEDESTAL_MA + 2.296), 8, 16)[1] == 0
+    assert trim.choose(straight(slope, trim.PEDESTAL_MA - 2.156), 8, 16)[1] == 31
 
 
 def test_beyond_the_ranges_takes_the_end_codes():

@@ -68,17 +68,19 @@ def holding(update):
 
 
 def core(corner, vref):
-    """The dac, integrator and hold from one run of the dnl bench's deck, at its tolerance for the
-    corners: dac_zero and the weights from vdac in phi1 of clock 11, the integrator and the hold from
-    the mean of vint while tracked and of vout while held. The default tolerance put the LSB weight
-    0.38 mV low at ff_085C_1v98, half its size."""
+    """The dac, integrator and hold from one run of the dnl bench's deck at the default tolerance:
+    dac_zero and the weights from vdac in phi1 of clock 11, the integrator and the hold from the
+    mean of vint while tracked and of vout while held. The default tolerance reads the small weights
+    up to 0.4 mV off (the LSB weight 0.38 mV low at ff_085C_1v98, half its size), which moves the
+    model's current by about 0.01 mA at the compared codes; the long linearity record therefore takes
+    its weights from the dnl bench, which runs at reltol 1e-4 (`weights` below)."""
     schedule = [(0.0, CORE_CODES[0])]
     samples = []
     for update, code in enumerate(CORE_CODES):
         if update:
             schedule.append((bench.latch(update) - bench.UPDATE_NS / 2, code))
             samples.append((f"vdac{update}", dnl.read_time(update)))
-    text = dnl.deck(corner, f"core steps and one-hot codes at {corner.name}", schedule, samples)
+    text = dnl.deck(corner, f"core steps and one-hot codes at {corner.name}", schedule, samples, tight=False)
 
     last = len(CORE_CODES) - 1
     # the run stops in clock 11 of the last update, so that update has no hold reading
@@ -200,11 +202,14 @@ def parameter_text(parameters, corner_name):
     return "\n".join(lines) + "\n"
 
 
-def block_parameters(corner):
+def block_parameters(corner, pool):
+    """Every fitted parameter; the core run and the V-to-I runs need only the bias levels, so they
+    run side by side in `pool`."""
     parameters = levels(corner)
-    parameters.update(core(corner, parameters["vref"]))
+    core_run = pool.submit(core, corner, parameters["vref"])
     parameters.update(vtoi_static(corner, parameters["vcm"]))
     parameters.update(vtoi_loop(corner))
+    parameters.update(core_run.result())
     return parameters
 
 
@@ -282,11 +287,11 @@ def tone(folder, parameter_file, name="tone", updates=TONE_UPDATES, periods=TONE
 
 
 def measure(corner):
-    # the whole modulator's run needs nothing from the block runs, so it runs beside them: two
+    # the whole modulator's run needs nothing from the block runs, so it runs beside them: up to three
     # ngspice runs at once, which keeps this bench, the one that the planted fault reruns, short
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         modulator_run = pool.submit(transistor_codes, corner)
-        parameters = block_parameters(corner)
+        parameters = block_parameters(corner, pool)
         transistors = modulator_run.result()
     parameter_file = corner.folder / "model.par"
     parameter_file.write_text(parameter_text(parameters, corner.name))
@@ -332,6 +337,53 @@ def tone_record(parameter_file, table):
     print(f"sfdr_db = {sfdr:.2f}")
 
 
+WEIGHT_LINE = re.compile(r"^bit (\d+): weight ([-+0-9.eE]+) mV, dnl ")
+
+
+def dnl_weights(log_text):
+    """The ten bit weights in volts, LSB first, that the dnl bench printed."""
+    found = {}
+    for line in log_text.splitlines():
+        match = WEIGHT_LINE.match(line.strip())
+        if match:
+            bit = int(match.group(1))
+            if bit in found:
+                raise bench.BenchError(f"the dnl log gives bit {bit} twice")
+            found[bit] = float(match.group(2)) * 1e-3
+    if sorted(found) != list(range(bench.CODE_BITS)):
+        raise bench.BenchError(f"the dnl log gives the weights of bits {sorted(found)}, not 0 to 9")
+    weights = np.array([found[bit] for bit in range(bench.CODE_BITS)])
+    try:
+        linearity.bit_weights(0.0, weights)
+    except ValueError as error:
+        raise bench.BenchError(f"the dnl log's weights: {error}") from None
+    return weights
+
+
+def with_dnl_weights(parameter_text, weights, source):
+    """A parameter file with its ten DAC weights replaced by the dnl bench's, as fractions of its VREF."""
+    lines, vref = [], None
+    for line in parameter_text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "vref":
+            vref = float(fields[1])
+        if len(fields) == 2 and fields[0].startswith("dac_weight"):
+            continue
+        lines.append(line)
+    if vref is None or not vref > 0:
+        raise bench.BenchError("the parameter file gives no positive vref")
+    lines.append(f"# dac weights from {source}, at reltol 1e-4")
+    lines += [f"dac_weight{bit} {weight / vref:.9g}" for bit, weight in enumerate(weights)]
+    return "\n".join(lines) + "\n"
+
+
+def record_weights(arguments):
+    """Parameters for the long records: the model bench's, with the dnl bench's weights."""
+    log, parameter_file, out = (pathlib.Path(argument) for argument in arguments)
+    weights = dnl_weights(log.read_text(errors="replace"))
+    out.write_text(with_dnl_weights(parameter_file.read_text(), weights, log))
+
+
 def record(arguments):
     kind, parameter_file, table = arguments
     table = pathlib.Path(table)
@@ -342,6 +394,12 @@ def record(arguments):
 if __name__ == "__main__":
     if len(sys.argv) == 1:
         bench.main(measure)
+    elif len(sys.argv) == 5 and sys.argv[1] == "weights":
+        try:
+            record_weights(sys.argv[2:])
+        except (bench.BenchError, ValueError, OSError) as error:
+            print(f"weights failed: {error}", file=sys.stderr)
+            sys.exit(1)
     elif len(sys.argv) == 4 and sys.argv[1] in ("linearity", "tone"):
         try:
             record(sys.argv[1:])
@@ -349,5 +407,6 @@ if __name__ == "__main__":
             print(f"record failed: {error}", file=sys.stderr)
             sys.exit(1)
     else:
-        print("usage: python3 -m shodac.model [linearity|tone PARAMETERS TABLE.csv]", file=sys.stderr)
+        print("usage: python3 -m shodac.model [linearity|tone PARAMETERS TABLE.csv | weights DNL_LOG PARAMETERS OUT]",
+              file=sys.stderr)
         sys.exit(2)

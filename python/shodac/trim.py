@@ -7,8 +7,8 @@ DEFAULT_GAIN = 8
 
 OFFSET_CODES = 32
 DEFAULT_OFFSET = 16
-# 0.65 mV of VCM a step across the 5 ohm sense resistor
-OFFSET_STEP_MA = 0.13
+# 0.7 mV of VCM a step at typical (0.67 to 0.76 mV at the corners) across the 5 ohm sense resistor
+OFFSET_STEP_MA = 0.14
 
 FULL_SCALE_MA = 20.0
 PEDESTAL_MA = 0.65
@@ -52,7 +52,7 @@ def line(readings):
 
 def ideal_codes(readings, gain_code, offset_code):
     """Gain and offset codes, as real numbers, that bring the line read at the given codes onto
-    the target. The slope scales with R_ref; the pedestal moves 0.13 mA an offset step."""
+    the target. The slope scales with R_ref; the pedestal moves 0.14 mA an offset step."""
     slope, pedestal = line(readings)
     scale(gain_code)
     check_offset(offset_code)

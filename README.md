@@ -18,7 +18,7 @@ Two static trims are chosen once at 27 C and 1.8 V and then held.
 | Pins | Range | Step | Reset value |
 |---|---|---|---|
 | TRIM[3:0] | R_ref x (0.88 + 0.016 x TRIM) | 1.6 % of full scale | 8 |
-| OFFSET[4:0] | VCM, -10.4 to +9.75 mV at SENSE | 0.65 mV (0.13 mA) | 16 |
+| OFFSET[4:0] | VCM, about -11.2 to +10.5 mV at SENSE | about 0.7 mV (0.14 mA) | 16 |
 
 A first reading at the reset values takes the current at codes 128 and 1023. The offset code follows from the pedestal of the straight line through them and the gain code from its slope, because code 0 itself may sit in a dead zone. A confirming reading at codes 0, 128 and 1023 checks the result against 0.65 mA at code 0 and 20 mA at code 1023. `python/shodac/trim.py` holds the procedure.
 

@@ -28,7 +28,7 @@ after trim, where the pedestal P0 = 0.65 mA keeps the output array conducting at
 | RESETN | input | CMOS | low holds the code at zero while the sequence runs |
 | CODE[9:0] | input | CMOS | output code, latched on the falling clock edge in clock 12 |
 | TRIM[3:0] | input | CMOS, static | full-scale trim, R_ref x (0.88 + 0.016 x TRIM), reset value 8 |
-| OFFSET[4:0] | input | CMOS, static | pedestal trim, VCM 0.65 mV a step at SENSE (0.13 mA), reset value 16 |
+| OFFSET[4:0] | input | CMOS, static | pedestal trim, VCM about 0.7 mV a step at SENSE (0.14 mA), reset value 16 |
 
 ## Update timing
 
@@ -47,7 +47,7 @@ The code is latched on the falling edge in clock 12, half a clock before its LSB
 Both trims are chosen once at 27 C and 1.8 V and then held.
 
 1. With TRIM = 8 and OFFSET = 16, read IOUT at codes 128 and 1023, each once it has settled (four and five updates).
-2. Draw the straight line through both readings. Its value at code 0 gives the offset code (0.13 mA a step toward 0.65 mA), its slope the gain code (1.6 % of full scale a step toward 20 mA at code 1023). Code 0 itself is not used, because it may sit in a dead zone before trim.
+2. Draw the straight line through both readings. Its value at code 0 gives the offset code (0.14 mA a step toward 0.65 mA), its slope the gain code (1.6 % of full scale a step toward 20 mA at code 1023). Code 0 itself is not used, because it may sit in a dead zone before trim.
 3. Apply both codes and read codes 0, 128 and 1023 to confirm. Repeat once if either code is more than one step away.
 
 `python/shodac/trim.py` holds the procedure, and every bench of the modulator uses it.

@@ -212,20 +212,23 @@ The first 1024-code record on the model read a DNL of 0.80 LSB at the step from 
 
 The loop-gain plot drawn for the datasheet shows the reference buffer's loop gain flat at about 20 dB below 100 kHz (the pm_refbuf deck prints a DC loop gain of 9.6, 10.7 and 11.8 at ss, tt and ff), where a folded-cascode follower would be expected near 60 dB. An operating point of the bias level deck of the CI run at tt gives VREF 0.7875 V against VREFRAW 0.7853 V, 2.2 mV apart, so the whole modulator does not show the 9 % error that a loop gain of 10 would leave. Either the deck's loop break reads the gain low or the buffer's DC accuracy comes from elsewhere, and that has not been found. It must be settled before the reference buffer is drawn.
 
+Worked out since from the deck and the cell: the buffer is a single-stage folded cascode whose output is VREF itself, and the DAC charges about 1 pF from VREF every clock, which the deck loads as 20.8 kohm to ground. That load, not the cascodes, sets the buffer's output resistance, so the loop gain is about gm x 20.8 kohm (the pair at 24 uA in weak inversion, near 0.6 mS), 10 to 12. The 40 uA feed from the bias cell carries the average load, so the output stands at about 40 uA x 20.8 kohm = 0.833 V before the loop acts, and the loop only corrects the difference from VREFRAW: (0.833 - 0.785) / (1 + 10.7) = 4 mV, where 2.2 mV was read. The buffer's DC accuracy therefore rests on the feed matching the DAC's charge, which both scale with IREF and with the MIM capacitance only through the load, and the trim at 27 C takes out what is left. With no load at all (an operating point of the bias cell and buffer without the DAC) the feed lifts VREF to 1.44 V, so the buffer must not run without its DAC.
+
 ## Offset trim by current
 
 The VCM tap multiplexer of the bias cell (a five-level tree of 62 nfets with ten inverters, 82 devices) carried no current, but every one of its devices was evaluated at every solver iteration, and device evaluation takes about two thirds of a modulator run (ngspice's `acct` on 600 ns of the trim deck: 18.4 s of 27.3 s in the load). The offset trim is now a 5-bit current: binary pfet sources of 1/16 to one 5 uA unit from the bias cell's pbias mirror, each behind a pfet switch, feed a resistor at the foot of R_cm, and VCM is the top of R_cm. The eight 5 uA units of the reference feed became one device of the same total width. The bias cell went from 134 to 58 transistors, and the first trim deck of the fullscale bench at typical, with the kit's spinit, ran in 144.6 CPU-s against 202.7 before (29 % less); at the same codes the two cells read 3.5653 against 3.5614 mA at code 128 and 21.3218 against 21.3137 mA at code 1023. Device bypass (`.option bypass=1`) saved another 15 % but moved the code-128 reading by 0.15 mA, so it is not used.
 
-The trim resistor first got 1/32 of a unit for its LSB source (W = 1.25 um); the narrow-width effect made that source 10 % strong, and the step from code 15 to 16 was 0.34 mV against 0.57 mV for code 0 to 1. With 1/16 of a unit (W = 2.5 um at L = 20 um) the steps at typical read 0.550 mV (code 0 to 1), 0.493, 0.511 and 0.512 mV a code for the three upper bits, from operating points of the bias cell with the reference buffer.
+The trim resistor first got 1/32 of a unit for its LSB source (W = 1.25 um); the narrow-width effect made that source 10 % strong, and the step from code 15 to 16 was 0.34 mV against 0.57 mV for code 0 to 1. The sources then took 1/16 to one unit at L = 20 um (W = 2.5 to 40 um), which added 1550 um2 of gate to pbias. pbias charges through its 40/20 diode, near 30 uS, and sets how fast the bias network comes up: in a whole `signoff run` of the working tree the start-up bench at ss_m40C_1v62 read 0 mA at code 0 just before the first release and IOUT still rising by 0.05 mA an update at the end of the release window, so its settle_us of 2.59 us was read against a level that had not settled. The sources are now short (L = 20, 10 and 5 um for bits 0, 1 and 2 to 4, W at least 2.42 um, 160 um2 of gate), and the widths of bits 2 to 4 are set at typical against bit 0. Operating points of the bias cell with the reference buffer read 0.715 mV a code at typical (code 15 to 16: 0.705 mV), 0.745 and 0.676 mV at ss and ff (code 15 to 16: 0.658 and 0.593 mV), and VCM 306.01 mV at code 16 at typical.
 
-The step is 0.65 mV rather than the planned 0.5 mV. The offsets at SENSE sum to about 2.6 mV at one sigma on the drawn core (the integrator amplifier gives 2.1 mV against the planned 1 mV, see above), so 32 steps of 0.65 mV (-10.4 to +9.75 mV about code 16) span four sigma, where 0.5 mV steps covered three and left sample 9 of the CI on commit 268dc5a beyond code 0. This is the third attempt at the error on mismatch; its figures are in `signoff/pending` until CI has run it. The half step leaves 0.065 mA of pedestal error, inside the 0.5 to 0.8 mA that the V-to-I loop's crossover is checked for. At typical the operating points read 0.667 mV a step and VCM 306.03 mV at code 16 (306.01 mV for tap 16 before).
+The step is about 0.7 mV rather than the planned 0.5 mV. The offsets at SENSE sum to about 2.6 mV at one sigma on the drawn core (the integrator amplifier gives 2.1 mV against the planned 1 mV, see above), so 32 steps (-11.4 to +10.7 mV about code 16 at typical) span four sigma, where 0.5 mV steps covered three and left sample 9 of the CI on commit 268dc5a beyond code 0. This is the third attempt at the error on mismatch. With 0.65 mV steps (the 1/16-to-one-unit sources at L = 20 um) all ten samples of the whole `signoff run` of the working tree met it, 3.55 % worst at code 0 or 128. The half step leaves 0.07 mA of pedestal error, inside the 0.5 to 0.8 mA that the V-to-I loop's crossover is checked for.
 
 ## Sign-off time, second pass
 
 The landing CI of commit 7b72d5e did not finish within two hours: the spec check alone took 5679 s, and the planted faults ran after it. Its run order shows why the wall time exceeded the CPU time over eight: signoff queues runs in the order of the rows, the specification's rows first, so the three start-up runs (26 minutes each) began 57 minutes in and ran for the last 17 minutes beside little else. Besides the offset trim above:
 
 - fullscale, transfer and startup each ran their own trim search at every corner, three times the same two runs for one die. The first of them now runs it and writes the outcome beside the bench folders under a key of everything the search reads (corner, header with its mismatch seed, netlist without comment lines, top level, fixture, sequencer, the Python of the search); the others wait on a lock and read it. The confirming run always holds full scale for three updates at 0.4 V on the PA node, which the fullscale bench needs at typical. `signoff sim` of transfer, fullscale and startup at ff_085C_1v98 ran one search (6 minutes) for the three.
-- The model bench runs the whole modulator's five codes beside its block runs, as a second ngspice run at once, so that the planted fault that reruns it takes about as long as its longest block run.
+- The model bench runs the whole modulator's five codes beside its block runs, and its core run beside the V-to-I runs, up to three ngspice runs at once. signoff reruns a planted fault's row two runs at a time, so the fault on the model row ran its three corners in two rounds (18.5 minutes after a 56-minute spec check in a whole `signoff run` of the working tree at 20:14, 4445 s and 424 CPU-minutes in all). The model's core run now takes the default tolerance (223 CPU-s for its 14 updates at typical, where the same deck at reltol 1e-4 was still running after 431 CPU-s): it serves the comparison at codes 128 to 1023, where the small weights' error of up to 0.4 mV moves the model by about 0.01 mA. The long linearity record on the model takes its ten weights from the dnl bench at typical instead (`make model-linearity` runs both benches and `python3 -m shodac.model weights` joins them).
+- The start-up bench runs its power-up and its clock stop as two ngspice runs at once: the power-up run from zero supply to the end of the first release's window (9.25 us), and the restart run from the settled full-scale state (`.ic`, four updates at code 1023), through RESETN low, the 1 us clock stop and the release 2 us after the restart. The restart run's peak counts from its RESETN fall, the instant at which the power-up run ends; before it the run settles from its initial conditions, a stretch that the power-up run covers with the real history. The start-up runs are queued last in the spec check, and the two halves end it about 6 minutes sooner than the single 15.75 us run.
 - The start-up rows come first among the project's own rows, so the start-up runs are queued before the dnl corners and the tracking margin.
 - Tried and not kept: `.option bypass=1` (15 % faster, moved the code-128 reading by 0.15 mA); abstol 1e-11 and vntol 1e-5 (no change in run time, 129 to 132 CPU-s for the same deck). The dnl reading needs reltol 1e-4: sample 4 read 0.181 LSB at 1e-4 and 0.197, 0.169 and 0.133 LSB at 2e-4, 3e-4 and 5e-4; sample 2 read 0.287 LSB at 1e-4 and 0.662 LSB at 3e-4, so the looser tolerances misread by up to 0.38 LSB while saving only about a quarter of the run (282 against about 400 CPU-s).
 
