@@ -101,7 +101,9 @@ vclock clock_free 0 pulse(0 {{vdd}} 10.4167n 200p 200p 10.2167n 20.8333n)
 bclock clock_source 0 v = (time < {STOP_NS:.4f}n || time > {RESTART_NS:.4f}n) ? v(clock_free) : 0
 rclock clock_source clk 50
 
-vreset reset_source 0 pwl(0 {{vdd}} {RESET_NS:.1f}n {{vdd}} {RESET_NS + 0.2:.1f}n 0
+* as in every bench from a settled state, a reset ends between the first rising and falling edges, so the
+* sequencer's count starts and the first falling edge latches the code
+vreset reset_source 0 pwl(0 0 15n 0 15.2n {{vdd}} {RESET_NS:.1f}n {{vdd}} {RESET_NS + 0.2:.1f}n 0
 + {SECOND_RELEASE_NS:.1f}n 0 {SECOND_RELEASE_NS + 0.2:.1f}n {{vdd}})
 rreset reset_source resetn 1k
 

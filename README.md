@@ -83,7 +83,7 @@ The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, 
 
 ## Benches
 
-Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF and VCM from an operating point of the bias cell at the run's corner), except the start-up bench. The command benches are Python (`python/shodac`). fullscale, transfer and startup choose both trims at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then hold them at the corner.
+Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF and VCM from an operating point of the bias cell at the run's corner), except the start-up bench's power-up run. The command benches are Python (`python/shodac`). The trims of a die are chosen once at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then held at the corner: the first of fullscale, transfer and startup to reach a corner or sample runs the search, and the others read its outcome (`build/signoff/shodac/spec/trim/`, keyed by everything the search reads). The start-up bench runs its power-up and its clock stop as two ngspice runs at once, and the model bench up to three, so that the planted fault on the model row, which signoff reruns two runs at a time, stays short.
 
 The times below are the minutes of each run of the CI sign-off on commit 268dc5a, with up to eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. Each budget allows about 10 % over the slowest run of its bench. The whole run took 117.7 minutes of wall time and 634 CPU-minutes of user time, against the 60 minutes and 330 CPU-minutes that the sign-off may take, so the CI time is open in `signoff/pending`. Every dnl run needs reltol 1e-4, and the static VCM tap multiplexer of the bias cell costs about 42 % of every modulator run (`doc/design_notes.md`).
 

@@ -237,3 +237,5 @@ The transfer bench now holds its first code, 0, for five updates. In a `signoff 
 ## Reference resistor against the reset code
 
 The untrimmed full scale read 6.57 % high at typical (21.31 mA at code 1023 at the reset gain code 8, CI on commit 268dc5a), and the trim chose gain code 5 at typical and ff and 4 at ss, all in the lower half of the range. R_ref and its four trim segments are now 0.945 of their first lengths (151.2 kohm nominal, 2.419 kohm a step), so the reset code sits near the trimmed value and the trim keeps room both ways over corners and mismatch. An operating point of the bias cell with the reference buffer and its DAC load at typical gives VREF 0.7825 V at code 8.
+
+The first restart run started with RESETN high. The sequencer's count has no reset (see the reset of the sequencer's count above), so in the co-simulation it stayed unknown until RESETN first fell, and IOUT sat flat at the `.ic` level (19.54 mA with 1 uA peak to peak at ss_m40C_1v62) for the four updates before the stop, which the SHARE-swing check of the whole run did not catch. The run now starts with the short reset of every bench's fixture, ending between the first rising and falling clock edges. In the same run the power-up half read 0 mA at code 0 just before the first release at ss_m40C_1v62: 5 us after the supply the pedestal has not formed yet at the cold corner, and the release then starts the V-to-I loop from cutoff; settle_us there was 1.92 us.
