@@ -45,15 +45,40 @@ def code_lines():
     return "\n".join(f"ecode{bit} code{bit}_source 0 vdd_bench 0 {(CODE >> bit) & 1}" for bit in range(bench.CODE_BITS))
 
 
-def powerup_deck(corner, gain_code, offset_code):
-    return f"""power-up of the whole modulator at {corner.name}, gain {gain_code}, offset {offset_code}
+def head(corner, title, gain_code, offset_code):
+    """Title, models, cells and pins at the chosen trim codes."""
+    return f"""{title} of the whole modulator at {corner.name}, gain {gain_code}, offset {offset_code}
 .include {corner.header}
 .include {corner.netlist}
 .include {bench.ROOT}/cells/shodac.spice
 .include {bench.sequencer_view(corner)}
 .include {bench.ROOT}/benches/fixture_pins.spice
 .param trim={gain_code} offset={offset_code}
+"""
 
+
+def tail(stop_ns, record):
+    """The code pins at 1023, the PA node at 1.0 V, and the run, writing IOUT to `record`.txt."""
+    return f"""vpa pa_source 0 1.0
+{code_lines()}
+
+* keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
+.option xtrtol=7
+
+.control
+set num_threads=1
+save i(viout) v(xdut.share)
+tran 1n {stop_ns:.3f}n
+meas tran sequencer_swing pp v(xdut.share)
+print sequencer_swing
+wrdata {record}.txt i(viout)
+.endc
+.end
+"""
+
+
+def powerup_deck(corner, gain_code, offset_code):
+    return head(corner, "power-up", gain_code, offset_code) + f"""
 vsupply vdd_bench 0 pwl(0 0 {RAMP_NS:.1f}n {{vdd}})
 vsupply_meter vdd_bench vdd 0
 
@@ -64,35 +89,13 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {FIRST_RELEASE_NS:.1f}n 0 {FIRST_RELEASE_NS + 0.2:.1f}n {{vdd}})
 rreset reset_source resetn 1k
 
-vpa pa_source 0 1.0
-{code_lines()}
-
-* keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
-.option xtrtol=7
-
-.control
-set num_threads=1
-save i(viout) v(xdut.share)
-tran 1n {POWERUP_END_NS + 1.0:.3f}n
-meas tran sequencer_swing pp v(xdut.share)
-print sequencer_swing
-wrdata powerup.txt i(viout)
-.endc
-.end
-"""
+""" + tail(POWERUP_END_NS + 1.0, "powerup")
 
 
 def restart_deck(corner, gain_code, offset_code):
     vref, vcm = modulator.bias_levels(corner, gain_code, offset_code)
     start = modulator.settled_vint(CODE, vref, vcm)
-    return f"""clock stop and restart of the whole modulator at {corner.name}, gain {gain_code}, offset {offset_code}
-.include {corner.header}
-.include {corner.netlist}
-.include {bench.ROOT}/cells/shodac.spice
-.include {bench.sequencer_view(corner)}
-.include {bench.ROOT}/benches/fixture_pins.spice
-.param trim={gain_code} offset={offset_code}
-
+    return head(corner, "clock stop and restart", gain_code, offset_code) + f"""
 vsupply vdd_bench 0 {{vdd}}
 vsupply_meter vdd_bench vdd 0
 
@@ -107,23 +110,8 @@ vreset reset_source 0 pwl(0 0 15n 0 15.2n {{vdd}} {RESET_NS:.1f}n {{vdd}} {RESET
 + {SECOND_RELEASE_NS:.1f}n 0 {SECOND_RELEASE_NS + 0.2:.1f}n {{vdd}})
 rreset reset_source resetn 1k
 
-vpa pa_source 0 1.0
-{code_lines()}
-
 .ic v(xdut.vint)={start:.5f} v(xdut.vout)={start:.5f} v(xdut.sum)={vcm:.5f} v(xdut.vref)={vref:.5f}
-* keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
-.option xtrtol=7
-
-.control
-set num_threads=1
-save i(viout) v(xdut.share)
-tran 1n {END_NS + 1.0:.3f}n
-meas tran sequencer_swing pp v(xdut.share)
-print sequencer_swing
-wrdata restart.txt i(viout)
-.endc
-.end
-"""
+""" + tail(END_NS + 1.0, "restart")
 
 
 def settle_us(time_ns, current_ma, release_ns, end_ns, band_ma=BAND_MA):
