@@ -68,19 +68,17 @@ def holding(update):
 
 
 def core(corner, vref):
-    """The dac, integrator and hold from one run of the dnl bench's deck at the default tolerance:
-    dac_zero and the weights from vdac in phi1 of clock 11, the integrator and the hold from the
-    mean of vint while tracked and of vout while held. The default tolerance reads the small weights
-    up to 0.4 mV off (the LSB weight 0.38 mV low at ff_085C_1v98, half its size), which moves the
-    model's current by about 0.01 mA at the compared codes; the long linearity record therefore takes
-    its weights from the dnl bench, which runs at reltol 1e-4 (`weights` below)."""
+    """The dac, integrator and hold from one run of the dnl bench's deck, at its tolerance for the
+    corners: dac_zero and the weights from vdac in phi1 of clock 11, the integrator and the hold from
+    the mean of vint while tracked and of vout while held. The default tolerance put the LSB weight
+    0.38 mV low at ff_085C_1v98, half its size, which the weight check refuses."""
     schedule = [(0.0, CORE_CODES[0])]
     samples = []
     for update, code in enumerate(CORE_CODES):
         if update:
             schedule.append((bench.latch(update) - bench.UPDATE_NS / 2, code))
             samples.append((f"vdac{update}", dnl.read_time(update)))
-    text = dnl.deck(corner, f"core steps and one-hot codes at {corner.name}", schedule, samples, tight=False)
+    text = dnl.deck(corner, f"core steps and one-hot codes at {corner.name}", schedule, samples)
 
     last = len(CORE_CODES) - 1
     # the run stops in clock 11 of the last update, so that update has no hold reading
