@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Residue of the last share left on C1 in a zero-bit clock scales vdac by 1.0013 per zero bit, which gives -1.3 LSB DNL at the MSB with no mismatch.
      - Breaks dnl
      - A capacitor that is not charged in phi1c stays grounded through the whole of phi1.
-     - ``benches/core_update.sp`` (schematic, earlier cut): C1 holds -1.3 uV at the end of a zero-bit phi1 after a 0.8 V share (limit 40 uV), met. dnl with mismatch off at every corner (CI on commit 268dc5a, extracted core): 0.019, 0.028 and 0.077 LSB at tt, ss and ff (limit 0.9, budget 0.2), met
+     - ``benches/core_update.sp`` (schematic, earlier cut): C1 holds -1.3 uV at the end of a zero-bit phi1 after a 0.8 V share (limit 40 uV), met. dnl with mismatch off at every corner (CI, extracted core): 0.019, 0.091 and 0.082 LSB at tt, ss and ff (limit 0.9, budget 0.2), met
    * - R2
      - Unequal parasitics on the C1 and C2 nodes and voltage-dependent injection of the share switch, each worth 0.5 to 1.5 LSB at the MSB.
      - Breaks dnl
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Standard switches and input pairs have no overdrive at ss_m40C_1v62, so C1 falls 2 to 14 % short and the 27 C trim no longer holds.
      - Breaks fs_current, function_corners
      - Switches sized from their conductance at ss_m40C_1v62, switch pfets in an n-well on VREF, OTA input pairs of pfet_01v8_lvt.
-     - ``benches/dac_timing.sp`` on the extracted core at ss_m40C_1v62: share time constant below 0.7 ns, C1 0.093 % short of VREF at the end of phi1c (limit 0.1 %), met. function_corners (CI): every stepped code within 3.31 % of full scale, worst at ss_m40C_1v62 (limit 5 %), met.
+     - ``benches/dac_timing.sp`` on the extracted core at ss_m40C_1v62: share time constant below 0.7 ns, C1 0.093 % short of VREF at the end of phi1c (limit 0.1 %), met. function_corners (CI): every stepped code within 3.84 % of full scale, worst at ff_085C_1v98, where code 0 reads the pedestal (limit 5 %), met.
    * - R5
      - R_ls and the FB node put a pole near 20 MHz inside the V-to-I loop.
      - Breaks pm_vtoi
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At the zero-code pedestal the array is in weak inversion, the loop crosses over below 1 MHz and the falling step misses 1 % at 1.5 us.
      - Breaks settling
      - The loop keeps 1 MHz of crossover at 0.5 mA, below the trimmed pedestal.
-     - loop_speed (CI): crossover at 0.5 mA of 1.55, 1.86 and 2.42 MHz at ff, tt and ss (limit 1 MHz), met. settling, both steps at every corner (CI, extracted): 0.163 % worst, at ss_m40C_1v62 (limit 1 %), met.
+     - loop_speed (CI): crossover at 0.5 mA of 1.55, 1.86 and 2.42 MHz at ff, tt and ss (limit 1 MHz), met. settling, both steps at every corner (CI, extracted): 0.153 % worst, at ff_085C_1v98 (limit 1 %), met.
    * - R7
      - The reference buffer and integrator loops close inside their cells, and the transfer state is not static, so no bench can break them.
      - Breaks pm_refbuf, pm_integrator
@@ -61,22 +61,22 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The output spiked +2.3 mA and -1 mA at every update at full scale (16 % of full scale peak to peak), and the settling measure compared each update with the same phase of the last one, so the spike never counted.
      - Breaks the glitch-free output, hidden from settling
      - Output hold in the core (5 kohm isolation, transmission gate with half-size dummies, CH = 4 Cu), CF = 2 Cu. Settling is the largest deviation of IOUT from the mean of its last update, nothing excluded.
-     - ripple_pct 0.225 % worst, at ff_085C_1v98 (budget 0.5 %, limit 1 %); settling 0.163 % worst with the plain measure (CI), met
+     - ripple_pct 0.231 % worst, at ff_085C_1v98 (budget 0.5 %, limit 1 %); settling 0.153 % worst with the plain measure (CI), met
    * - F2
      - Offsets reached the output through the gain trim only: two of five samples gave 1.70 mA and 1.36 mA at code 0.
      - Breaks the error on mismatch
-     - 5-bit offset trim on 32 VCM taps, OTA pairs and mirror loads of at least 40 um2, both codes chosen from codes 128 and 1023 and confirmed at 0, 128 and 1023.
-     - error_mismatch (CI): nine samples within 3.86 %, sample 9 needs more than the -8 mV range (offset code 0) and reads 5.91 % at code 0 (limit 5 %), missed. The integrator OTA's 40 um2 pair and load give 2.1 mV of offset at one sigma on the drawn core, against 1 mV planned. A second attempt with a 480 um2 pair reached 0.9 mV but slowed the transfer to a 15 MHz crossover and was not taken (design notes). The trim tests in ``tests/test_trim.py`` (known answer, nearest code at both ends, swapped readings, missing or garbled reading) pass. Open, listed in ``signoff/pending``
+     - 5-bit offset trim, OTA pairs and mirror loads of at least 40 um2, both codes chosen from codes 128 and 1023 and confirmed at 0, 128 and 1023. The trim first took VCM from 32 taps through a multiplexer in 0.5 mV steps, and is now a 5-bit current into the foot of R_cm in steps of about 0.7 mV (design notes).
+     - error_mismatch (CI): all ten samples within 3.49 % at codes 0 and 128 (sample 3, limit 5 %), met, on the third attempt. The integrator OTA's 40 um2 pair and load give 2.1 mV of offset at one sigma on the drawn core, against 1 mV planned; the first trim's 0.5 mV steps left sample 9 of the CI on commit 268dc5a beyond code 0 (5.91 %), and a 480 um2 pair reached 0.9 mV but slowed the transfer to a 15 MHz crossover and was not taken. The wider steps span four sigma of the 2.6 mV sum of offsets (design notes). The trim tests in ``tests/test_trim.py`` (known answer, nearest code at both ends, swapped readings, missing or garbled reading) pass.
    * - F3
      - With the clock stopped VREF climbs to about 1.5 V, and no bench showed power-up.
      - Breaks the first updates after a restart
      - RESETN low across a clock stop and for 2 us after it. Start-up bench from zero supply with no initial conditions.
-     - startup at every corner (CI): 20.38 mA largest at ff_085C_1v98 (limit 21 mA), settle_us 2.07 us worst at ss_m40C_1v62 (limit 3 us), met. The first run found 29.6 mA during the supply ramp, which a power-up delay on the V-to-I amplifier's bias removed (design notes)
+     - startup at every corner (CI): 20.38 mA largest at ff_085C_1v98 (limit 21 mA), settle_us 1.90 us worst at ss_m40C_1v62 (limit 3 us), met. The first run found 29.6 mA during the supply ramp, which a power-up delay on the V-to-I amplifier's bias removed (design notes)
    * - F4
      - Systematic DNL of 0.49 LSB at typical and 0.88 LSB at ff_085C_1v98, judged at typical only.
      - Breaks dnl at the fast corner
      - Share switch without dummies (it takes its channel charge equally from two equal nodes), regular-Vt nfets on the sharing nodes, switch pfets in an n-well on VREF. Row dnl_corners at every corner.
-     - dnl_corners (CI on commit 268dc5a, extracted core): 0.019, 0.028 and 0.077 LSB at tt, ss and ff (limit 0.9, budget 0.2), met. The schematic read 0.054, 0.084 and 0.078 LSB. The first drawn form coupled c1top and vdac by 7.3 fF and read 6.2 to 7.9 LSB; its strips were redrawn and the remaining coupling is balanced by extra capacitance on vdac (design notes)
+     - dnl_corners (CI, extracted core): 0.019, 0.091 and 0.082 LSB at tt, ss and ff (limit 0.9, budget 0.2), met; 0.019, 0.028 and 0.077 LSB in the CI run on commit 268dc5a, before the bias cell changed. The schematic read 0.054, 0.084 and 0.078 LSB. The first drawn form coupled c1top and vdac by 7.3 fF and read 6.2 to 7.9 LSB; its strips were redrawn and the remaining coupling is balanced by extra capacitance on vdac (design notes)
    * - F5
      - Phase-margin benches fed VCM, IB and IFEED from ideal sources.
      - Breaks the rule that no bench source stands in for a block
@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The sign-off run took about 340 CPU-minutes and 52 to 58 minutes of wall time.
      - Misses the 30-minute aim, nears the 60-minute limit
      - A CPU budget per bench, at most 330 CPU-minutes in all, and cheaper dnl and start-up benches.
-     - CI on commit 268dc5a took 117.7 minutes of wall time and 634 CPU-minutes (the dnl bench about 230 of them, the model bench with its fault about 110), against 60 minutes and 330 CPU-minutes. Every dnl run now needs reltol 1e-4, because the default tolerance misread the samples by up to 1.1 LSB, and the model, flow and rtl benches and two more planted faults joined the run. The static VCM tap multiplexer of the bias cell costs about 42 % of every modulator run and is the next cut (design notes). Open, listed in signoff/pending
+     - CI on commit ddff9b5 took 59.5 minutes of wall time and 371 CPU-minutes (spec check 47.1 minutes, planted faults 11.7), against 60 minutes and 330 CPU-minutes: the wall time is met by half a minute, the CPU budget is not; CI on commit 268dc5a had taken 117.7 and 634. Cuts since: the offset trim without its 82-device multiplexer, one trim search per die and corner, the start-up and model benches running their parts side by side, the start-up rows queued first among the project's own (design notes). Every dnl run still needs reltol 1e-4 (139 of the 381 ngspice minutes of the spec check), and signoff reruns the model row's fault two runs at a time. CPU budget open, listed in signoff/pending
    * - F7
      - In a clone under a path with capital letters the co-simulation could not open the sequencer, and fullscale passed on a modulator that never switched.
      - A check that cannot run passed
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The two-point trim, the start-up bench and a ripple bench would push CI past 60 minutes.
      - Breaks the 60-minute limit
      - ripple_pct from the transfer bench, a 1 us clock stop, transfer off the samples, a cheaper dnl bench.
-     - CI on commit 268dc5a took 117.7 minutes of wall time and 634 CPU-minutes (the dnl bench about 230 of them, the model bench with its fault about 110), against 60 minutes and 330 CPU-minutes. Every dnl run now needs reltol 1e-4, because the default tolerance misread the samples by up to 1.1 LSB, and the model, flow and rtl benches and two more planted faults joined the run. The static VCM tap multiplexer of the bias cell costs about 42 % of every modulator run and is the next cut (design notes). Open, listed in signoff/pending
+     - CI on commit ddff9b5 took 59.5 minutes of wall time and 371 CPU-minutes (spec check 47.1 minutes, planted faults 11.7), against 60 minutes and 330 CPU-minutes: the wall time is met by half a minute, the CPU budget is not; CI on commit 268dc5a had taken 117.7 and 634. Cuts since: the offset trim without its 82-device multiplexer, one trim search per die and corner, the start-up and model benches running their parts side by side, the start-up rows queued first among the project's own (design notes). Every dnl run still needs reltol 1e-4 (139 of the 381 ngspice minutes of the spec check), and signoff reruns the model row's fault two runs at a time. CPU budget open, listed in signoff/pending
    * - A2
      - pm_vtoi had no operating point with the real core, because SUM and a held VOUT have no DC path.
      - The check could not run
@@ -106,14 +106,14 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A 0.5 mA pedestal would cross over at 0.97 MHz at ff_085C_1v98, and lower after drift.
      - Breaks settling at the fast corner
      - P0 = 0.65 mA, and the loop crosses over at 1 MHz or more at 0.5 mA at every corner.
-     - Pedestal at tt with offset code 16: 0.649 mA, 0.1005 mA an offset step (schematic, hand deck). loop_speed 1.55 MHz worst at 0.5 mA (CI). Code 0 after trim at the corners: 0.63 to 0.66 mA (transfer, CI). Falling step at ff_085C_1v98: 0.070 % (CI), met
+     - Offset step about 0.7 mV (0.14 mA) at typical, from operating points of the bias cell with the reference buffer. loop_speed 1.55 MHz worst at 0.5 mA (CI). The trimmed pedestal is read at code 0 by the transfer bench at every corner (function rows, CI) and by the fullscale bench on every sample (error_mismatch, CI), met
    * - A4
      - A buffer that sinks the whole feed still leaves VREF 74 to 100 mV high with the clock stopped.
      - Breaks the first update after a restart
      - The clock-stop rule of F3.
-     - startup at every corner (CI): 20.38 mA largest at ff_085C_1v98 (limit 21 mA), settle_us 2.07 us worst at ss_m40C_1v62 (limit 3 us), met. The first run found 29.6 mA during the supply ramp, which a power-up delay on the V-to-I amplifier's bias removed (design notes)
+     - startup at every corner (CI): 20.38 mA largest at ff_085C_1v98 (limit 21 mA), settle_us 1.90 us worst at ss_m40C_1v62 (limit 3 us), met. The first run found 29.6 mA during the supply ramp, which a power-up delay on the V-to-I amplifier's bias removed (design notes)
    * - A5
      - The hold delays the sixth transfer past 1.5 us, and with p = 1/3 five transfers leave 0.41 %.
      - Breaks settling
      - CF = 2 Cu, so p = 0.2 and p^5 = 0.03 %, and a 0.5 % ripple budget.
-     - settling 0.163 % worst over both steps and three corners (CI), met
+     - settling 0.153 % worst over both steps and three corners (CI), met

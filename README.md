@@ -42,37 +42,37 @@ The core is drawn by `layout/core.py` (gdstk), clean in Magic DRC and netgen LVS
 
 ## Results
 
-`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 268dc5a. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. The run ended SIGNOFF OPEN: the error on mismatch misses on one sample of ten, and the untrimmed full-scale error misses its stretch limit, both listed in `signoff/pending` with their causes. At ff_085C_1v98 the transfer bench reads code 0 before the V-to-I loop has settled from its start, so the function figure there (3.27 %) would read about 3.9 % settled, still within 5 %, and the bench defect is listed too. The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
+`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit ddff9b5. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. Every row is met, the untrimmed full-scale error within its stretch limit too, and the run ended SIGNOFF PASS. What stays open is the CPU time of the sign-off, listed in `signoff/pending`. The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.1491 | % | tt_027C_1v80 | 3.1491 | 3.1491 | met on the schematic |
-| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.3051 | % | ss_m40C_1v62 | 3.1491 | 3.3051 | met on the schematic |
-| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.369 | mA | ff_085C_1v98 | 19.993 | 20.369 | met on the schematic |
-| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 20.539 | mA | tt_027C_1v80 sample 9 | 19.893 | 20.539 | met on the schematic |
-| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0545 | % | tt_027C_1v80 | 0.018 | 0.0545 | met on the schematic |
-| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7863 | % | ss_m40C_1v62 | 0.0511 | 0.7863 | met on the schematic |
-| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.2713 | LSB | tt_027C_1v80 sample 4 | 0.0321 | 0.2713 | met on the schematic |
-| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.163 | % | ss_m40C_1v62 | 0.0269 | 0.163 | met on the schematic |
+| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.3671 | % | tt_027C_1v80 | 3.3671 | 3.3671 | met on the schematic |
+| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.837 | % | ff_085C_1v98 | 2.6898 | 3.837 | met on the schematic |
+| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.364 | mA | ff_085C_1v98 | 19.938 | 20.364 | met on the schematic |
+| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 19.86 | mA | tt_027C_1v80 sample 4 | 19.86 | 20.046 | met on the schematic |
+| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0541 | % | tt_027C_1v80 | 0.0079 | 0.0541 | met on the schematic |
+| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7126 | % | ss_m40C_1v62 | 0.0187 | 0.7126 | met on the schematic |
+| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.2914 | LSB | tt_027C_1v80 sample 2 | 0.0124 | 0.2914 | met on the schematic |
+| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.1527 | % | ff_085C_1v98 | 0.0221 | 0.1527 | met on the schematic |
 | Phase margin of the V-to-I loop with the output array and the PA model | at least 55 | 71.854 | deg | ff_085C_1v98 | 71.854 | 94.115 | met on the schematic |
-| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.586 | deg | ff_085C_1v98 | 61.586 | 73.488 | met on the schematic |
-| Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.06 | deg | ss_m40C_1v62 | 94.06 | 95.066 | met on the schematic |
-| Supply current at zero code, logic included, from a transient | at most 440 | 386.63 | uA | tt_027C_1v80 | 386.63 | 386.63 | met on the schematic |
-| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.623 | % | ss_m40C_1v62 | 0.3943 | 0.623 | met on the schematic |
-| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 78.05 | dB | ss_m40C_1v62 | 78.05 | 78.15 | met on the schematic (stretch) |
-| Full-scale error before trim at typical | at most 3 | 6.5685 | % | tt_027C_1v80 | 6.5685 | 6.5685 | missed on the schematic (stretch) |
+| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.583 | deg | ff_085C_1v98 | 61.583 | 73.451 | met on the schematic |
+| Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.105 | deg | ss_m40C_1v62 | 94.105 | 95.184 | met on the schematic |
+| Supply current at zero code, logic included, from a transient | at most 440 | 392.2 | uA | tt_027C_1v80 | 392.2 | 392.2 | met on the schematic |
+| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.4489 | % | ff_085C_1v98 | 0.3594 | 0.4489 | met on the schematic |
+| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 77.99 | dB | ss_m40C_1v62 | 77.99 | 78.16 | met on the schematic (stretch) |
+| Full-scale error before trim at typical | at most 3 | 0.3141 | % | tt_027C_1v80 | 0.3141 | 0.3141 | met on the schematic (stretch) |
 | Sequencer self-checking testbench around the model: failed checks | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | Sequencer worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.87 | ns | tt_027C_1v80 | 0.87 | 0.87 | met |
 | Sequencer worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.264 | ns | tt_027C_1v80 | 0.264 | 0.264 | met |
-| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 5.9102 | % | tt_027C_1v80 sample 9 | 0.5096 | 5.9102 | missed on the schematic |
-| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2249 | % | ff_085C_1v98 | 0.1172 | 0.2249 | met on the schematic |
-| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0772 | LSB | ff_085C_1v98 | 0.0192 | 0.0772 | met on the schematic |
-| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.384 | mA | ff_085C_1v98 | 20.003 | 20.384 | met on the schematic |
-| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 2.0709 | us | ss_m40C_1v62 | 0.8547 | 2.0709 | met on the schematic |
-| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.5459 | MHz | ff_085C_1v98 | 1.5459 | 14.223 | met on the schematic |
-| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.988 | deg | ff_085C_1v98 | 73.988 | 90.972 | met on the schematic |
+| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.378 | mA | ff_085C_1v98 | 19.962 | 20.378 | met on the schematic |
+| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 1.8973 | us | ss_m40C_1v62 | 0.8544 | 1.8973 | met on the schematic |
+| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 3.4875 | % | tt_027C_1v80 sample 3 | 0.5647 | 3.4875 | met on the schematic |
+| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2312 | % | ff_085C_1v98 | 0.1086 | 0.2312 | met on the schematic |
+| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0913 | LSB | ss_m40C_1v62 | 0.0189 | 0.0913 | met on the schematic |
+| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.546 | MHz | ff_085C_1v98 | 1.546 | 14.223 | met on the schematic |
+| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.992 | deg | ff_085C_1v98 | 73.992 | 90.971 | met on the schematic |
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, LVS, extraction and both of its rows, and LVS caught the planted layout fault. The three other planted faults were caught in the same run.
 
@@ -85,22 +85,22 @@ The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, 
 
 Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF and VCM from an operating point of the bias cell at the run's corner), except the start-up bench's power-up run. The command benches are Python (`python/shodac`). The trims of a die are chosen once at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then held at the corner: the first of fullscale, transfer and startup to reach a corner or sample runs the search, and the others read its outcome (`build/signoff/shodac/spec/trim/`, keyed by everything the search reads). The start-up bench runs its power-up and its clock stop as two ngspice runs at once, and the model bench up to three, so that the planted fault on the model row, which signoff reruns two runs at a time, stays short.
 
-The times below are the minutes of each run of the CI sign-off on commit 268dc5a, with up to eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. Each budget allows about 10 % over the slowest run of its bench. The whole run took 117.7 minutes of wall time and 634 CPU-minutes of user time, against the 60 minutes and 330 CPU-minutes that the sign-off may take, so the CI time is open in `signoff/pending`. Every dnl run needs reltol 1e-4, and the static VCM tap multiplexer of the bias cell costs about 42 % of every modulator run (`doc/design_notes.md`).
+The minutes below are ngspice minutes of each run of the CI sign-off on commit ddff9b5 (the time from each deck's writing to the end of its log, added over a run's decks), with up to eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. A trim search is counted in the run that made it, so fullscale, transfer and startup show it at some corners and not at others. Each budget allows about 10 % over the slowest run of its bench. The whole `.ci/run` took 59.5 minutes of wall time and 371 CPU-minutes of user time: the spec check 47.1 minutes and about 381 ngspice minutes, the planted faults 11.7 minutes, two rounds of the model bench. That is within the 60 minutes, by half a minute, but over the 330 CPU-minutes that the budgets may add up to, so the CPU time is open in `signoff/pending`. The 23 dnl runs at reltol 1e-4 take 139 of the 381 minutes (`doc/design_notes.md`).
 
 | Bench | Kind | Prints | Runs | Minutes a run | Budget a run | Budget |
 |---|---|---|---|---|---|---|
-| startup | command | peak_ma, settle_us after each RESETN release | 3 | 25.5 to 26.9 | 30 | 90 |
-| transfer | command | inl_pct, error_pct at codes 0 to 1023, ripple_pct at 512 and 1023 | 3 | 17.9 to 18.4 | 20 | 60 |
-| fullscale | command | fs_ma at 1.0 V and 0.4 V, headroom_pct, untrimmed_error_pct, error_pct at codes 0 and 128 | 3 + 10 samples | 9.1 to 11.3 (samples 8.9, slowest 9.3) | 12.5 | 163 |
-| dnl | command | dnl_lsb from the ten one-hot weights, vdac in phi1 of clock 11 | 3 + 20 samples | 9.0 to 10.1 (samples 10.0, slowest 10.7) | 12 | 276 |
-| model | command | error_pct at five codes, sfdr_db on the model | 3 + 3 for the fault | 17.7 to 18.8 | 21 | 126 |
-| settling | deck and script | error_pct, rising and falling full-scale step | 3 | 9.8 to 10.6 | 12 | 36 |
-| idle | deck | idd_ua at code 0 with the sequencer as kit cells | 1 | 9.0 | 10 | 10 |
-| pm_vtoi | deck | pm_deg, crossover_mhz at 0.5, 2 and 20 mA, PA node at 0.4 V and 1.0 V | 3 + 3 for the fault | 1.3 to 2.6 | 3 | 18 |
+| startup | command | peak_ma, settle_us after each RESETN release | 3 | 16.9 to 21.4 (two runs at once, 9.3 to 11.7 of wall time) | 24 | 72 |
+| transfer | command | inl_pct, error_pct at codes 0 to 1023, ripple_pct at 512 and 1023 | 3 | 5.8 without the trim search, 11.7 to 12.0 with it | 13 | 39 |
+| fullscale | command | fs_ma at 1.0 V and 0.4 V, headroom_pct, untrimmed_error_pct, error_pct at codes 0 and 128 | 3 + 10 samples | 0 to 8.1 (samples 4.7 to 6.0) | 9, samples 6.6 | 93 |
+| dnl | command | dnl_lsb from the ten one-hot weights, vdac in phi1 of clock 11 | 3 + 20 samples | 5.6 to 7.2 (samples 5.2 to 7.0) | 8 | 184 |
+| model | command | error_pct at five codes, sfdr_db on the model | 3 + 3 for the fault | 17.1 to 18.6 (up to three runs at once, 10.8 to 11.8 of wall time) | 20.5 | 123 |
+| settling | deck and script | error_pct, rising and falling full-scale step | 3 | 6.4 to 8.7 | 9.5 | 29 |
+| idle | deck | idd_ua at code 0 with the sequencer as kit cells | 1 | 11.9 | 13 | 13 |
+| pm_vtoi | deck | pm_deg, crossover_mhz at 0.5, 2 and 20 mA, PA node at 0.4 V and 1.0 V | 3 + 3 for the fault | 0.7 to 1.3 | 1.5 | 9 |
 | pm_integrator, pm_tracking, pm_refbuf | deck | pm_deg | 9 | 0.1 | 0.2 | 2 |
-| flow | command, no corners | route_violations, slack_slow_ns, slack_fast_ns | 1 | 2.7 | 4 | 4 |
-| rtl | command, no corners | failures, unknown_outputs | 1 + 1 for the fault | 0.2 | 0.5 | 1 |
-| total | | | | | | 786 |
+| flow | command, no corners | route_violations, slack_slow_ns, slack_fast_ns | 1 | 3.7 (wall) | 4 | 4 |
+| rtl | command, no corners | failures, unknown_outputs | 1 + 1 for the fault | 0.2 (wall) | 0.5 | 1 |
+| total | | | | | | 569 |
 
 `signoff run signoff/core.toml` (DRC, LVS, extraction, core_alone at three corners, sharing, the layout fault) takes under a minute.
 

@@ -58,37 +58,37 @@ The clock must run whenever RESETN is high, because the reference buffer carries
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit 268dc5a (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one. The error on mismatch misses on one sample of ten, whose offset exceeds the trim range, and the untrimmed full-scale error misses its stretch limit. `signoff/pending` gives both with their causes. At ff_085C_1v98 the transfer bench reads code 0 before the V-to-I loop has settled from its start, so the function figure there (3.27 %) would read about 3.9 % settled, still within 5 % (design notes).
+Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit ddff9b5 (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one, and every row is met.
 
 | Characteristic | Limit | Worst | Unit | Where | Range | Source |
 |---|---|---|---|---|---|---|
-| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.1491 | % | tt_027C_1v80 |  | transistors, extracted core |
-| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.3051 | % | ss_m40C_1v62 | 3.1491 to 3.3051 | transistors, extracted core |
-| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.369 | mA | ff_085C_1v98 | 19.993 to 20.369 | transistors, extracted core |
-| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 20.539 | mA | tt_027C_1v80 sample 9 | 19.893 to 20.539 | transistors, extracted core |
-| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0545 | % | tt_027C_1v80 | 0.018 to 0.0545 | transistors, extracted core |
-| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7863 | % | ss_m40C_1v62 | 0.0511 to 0.7863 | transistors, extracted core |
-| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.2713 | LSB | tt_027C_1v80 sample 4 | 0.0321 to 0.2713 | transistors, extracted core |
-| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.163 | % | ss_m40C_1v62 | 0.0269 to 0.163 | transistors, extracted core |
+| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.3671 | % | tt_027C_1v80 |  | transistors, extracted core |
+| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.837 | % | ff_085C_1v98 | 2.6898 to 3.837 | transistors, extracted core |
+| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 20.364 | mA | ff_085C_1v98 | 19.938 to 20.364 | transistors, extracted core |
+| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 19.86 | mA | tt_027C_1v80 sample 4 | 19.86 to 20.046 | transistors, extracted core |
+| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0541 | % | tt_027C_1v80 | 0.0079 to 0.0541 | transistors, extracted core |
+| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.7126 | % | ss_m40C_1v62 | 0.0187 to 0.7126 | transistors, extracted core |
+| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.2914 | LSB | tt_027C_1v80 sample 2 | 0.0124 to 0.2914 | transistors, extracted core |
+| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.1527 | % | ff_085C_1v98 | 0.0221 to 0.1527 | transistors, extracted core |
 | Phase margin of the V-to-I loop with the output array and the PA model | at least 55 | 71.854 | deg | ff_085C_1v98 | 71.854 to 94.115 | transistors, extracted core |
-| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.586 | deg | ff_085C_1v98 | 61.586 to 73.488 | transistors, extracted core |
-| Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.06 | deg | ss_m40C_1v62 | 94.06 to 95.066 | transistors, extracted core |
-| Supply current at zero code, logic included, from a transient | at most 440 | 386.63 | uA | tt_027C_1v80 |  | transistors, extracted core |
-| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.623 | % | ss_m40C_1v62 | 0.3943 to 0.623 | model against the transistors |
-| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 78.05 | dB | ss_m40C_1v62 | 78.05 to 78.15 | model (stretch) |
-| Full-scale error before trim at typical | at most 3 | 6.5685 | % | tt_027C_1v80 |  | transistors, extracted core, missed (stretch) |
+| Phase margin of the integrator OTA in the transfer phase | at least 55 | 61.583 | deg | ff_085C_1v98 | 61.583 to 73.451 | transistors, extracted core |
+| Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.105 | deg | ss_m40C_1v62 | 94.105 to 95.184 | transistors, extracted core |
+| Supply current at zero code, logic included, from a transient | at most 440 | 392.2 | uA | tt_027C_1v80 |  | transistors, extracted core |
+| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.4489 | % | ff_085C_1v98 | 0.3594 to 0.4489 | model against the transistors |
+| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 77.99 | dB | ss_m40C_1v62 | 77.99 to 78.16 | model (stretch) |
+| Full-scale error before trim at typical | at most 3 | 0.3141 | % | tt_027C_1v80 |  | transistors, extracted core (stretch) |
 | Sequencer self-checking testbench around the model: failed checks | at most 0 | 0 |  | tt_027C_1v80 |  | RTL and model, Icarus |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_027C_1v80 |  | RTL and gate netlist, Icarus |
 | Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt_027C_1v80 |  | routed netlist |
 | Sequencer worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.87 | ns | tt_027C_1v80 |  | routed netlist, OpenSTA |
 | Sequencer worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.264 | ns | tt_027C_1v80 |  | routed netlist, OpenSTA |
-| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 5.9102 | % | tt_027C_1v80 sample 9 | 0.5096 to 5.9102 | transistors, extracted core, missed |
-| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2249 | % | ff_085C_1v98 | 0.1172 to 0.2249 | transistors, extracted core |
-| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0772 | LSB | ff_085C_1v98 | 0.0192 to 0.0772 | transistors, extracted core |
-| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.384 | mA | ff_085C_1v98 | 20.003 to 20.384 | transistors, extracted core |
-| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 2.0709 | us | ss_m40C_1v62 | 0.8547 to 2.0709 | transistors, extracted core |
-| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.5459 | MHz | ff_085C_1v98 | 1.5459 to 14.223 | transistors, extracted core |
-| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.988 | deg | ff_085C_1v98 | 73.988 to 90.972 | transistors, extracted core |
+| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.378 | mA | ff_085C_1v98 | 19.962 to 20.378 | transistors, extracted core |
+| Time from each RESETN release at code 1023 to within 1% of full scale of the final level | at most 3 | 1.8973 | us | ss_m40C_1v62 | 0.8544 to 1.8973 | transistors, extracted core |
+| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 3.4875 | % | tt_027C_1v80 sample 3 | 0.5647 to 3.4875 | transistors, extracted core |
+| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2312 | % | ff_085C_1v98 | 0.1086 to 0.2312 | transistors, extracted core |
+| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0913 | LSB | ss_m40C_1v62 | 0.0189 to 0.0913 | transistors, extracted core |
+| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.546 | MHz | ff_085C_1v98 | 1.546 to 14.223 | transistors, extracted core |
+| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.992 | deg | ff_085C_1v98 | 73.992 to 90.971 | transistors, extracted core |
 
 The drawn core alone (`signoff run signoff/core.toml` in the same CI run) passed DRC, LVS and extraction, LVS caught the planted layout fault, and its two rows read as follows.
 
@@ -99,11 +99,11 @@ The drawn core alone (`signoff run signoff/core.toml` in the same CI run) passed
 
 ## Plots
 
-The plots are drawn by `make plots` (`python/shodac/plots.py`) from the run folders of the CI run on commit 268dc5a, extracted core.
+The plots are drawn by `make plots` (`python/shodac/plots.py`) from the run folders of the CI run on commit ddff9b5, extracted core.
 
 ![transfer](transfer.png)
 
-The transfer bench's six codes after trim at each corner, and their deviation from the endpoint line. The ss_m40C_1v62 curve bows by 0.79 % of full scale. The model fit finds part of that bow in the integrator, which is slightly nonlinear at that corner.
+The transfer bench's six codes after trim at each corner, and their deviation from the endpoint line. The ss_m40C_1v62 curve bows by 0.71 % of full scale. The model fit finds part of that bow in the integrator, which is slightly nonlinear at that corner.
 
 ![dnl](dnl.png)
 
@@ -115,7 +115,7 @@ The settling bench's step from code 0 to 1023 and back at the reset trim codes. 
 
 ![loop gains](loops.png)
 
-Loop gains of the reference buffer and of the integrator in its transfer and tracking states at tt_027C_1v80, extracted core with the schematic bias cell and buffer. These three come from `signoff sim signoff/shodac.toml pm_integrator pm_tracking pm_refbuf --corner tt_027C_1v80 --samples 0`, run on the commit that added the loop data to those decks, whose circuits are those of 268dc5a. The margins are 94.5, 71.0 and 81.6 degrees.
+Loop gains of the reference buffer and of the integrator in its transfer and tracking states at tt_027C_1v80, extracted core with the schematic bias cell and buffer, from the pm_refbuf, pm_integrator and pm_tracking runs of the same CI run. The margins are 94.6, 71.0 and 81.6 degrees.
 
 ## Layout and logic
 
@@ -131,21 +131,21 @@ The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). A self-checki
 
 `model/shodac.sv` is a real-number model of the whole modulator around the sequencer. It converts the bits that the sequencer's enables shift in with the ten measured bit weights, steps the integrator once an update with its pole and gain, holds the output through clocks 11 and 12, and follows the held level with a first-order V-to-I response. The model bench fits every parameter at the run's corner from short block runs (the bias levels and one offset step from operating points, the weights, integrator and hold from one run of the core, the V-to-I gain and zero from a DC sweep and its crossover from an AC run) and compares the model with the whole modulator's transistors at codes 128, 320, 512, 704 and 1023.
 
-The parameters below were fitted at tt_027C_1v80 in the CI run on commit 268dc5a, at the reset trim codes (gain 8, offset 16).
+The parameters below were fitted at tt_027C_1v80 in the CI run on commit ddff9b5, at the reset trim codes (gain 8, offset 16).
 
 | Parameter | Fitted | Nominal |
 |---|---|---|
-| vref | 0.8236 V | 0.8 V |
-| vcm | 0.3060 V | 0.3 V |
-| offset_step | 0.511 mV | 0.5 mV |
-| dac_zero | -0.00548 of VREF | 0 |
-| dac_weight0 to dac_weight9 | 0.000985 to 0.504007 of VREF | 2^k / 1024 |
-| int_pole | 0.1980 | 0.2 |
-| int_gain | 0.12425 | 0.125 |
-| int_offset | 6.54 mV | 0 |
-| hold_offset | -0.051 mV | 0 |
+| vref | 0.7825 V | 0.8 V |
+| vcm | 0.3042 V | 0.3 V |
+| offset_step | 0.715 mV | 0.65 mV |
+| dac_zero | -0.00576 of VREF | 0 |
+| dac_weight0 to dac_weight9 | 0.000984 to 0.503783 of VREF | 2^k / 1024 |
+| int_pole | 0.1979 | 0.2 |
+| int_gain | 0.12423 | 0.125 |
+| int_offset | 6.53 mV | 0 |
+| hold_offset | -0.053 mV | 0 |
 | vtoi_gain | 0.1971 A/V | 0.2 A/V |
 | vtoi_zero | 0.30664 V | 0.3 V |
 | vtoi_crossover | 4.77 MHz at 2 mA | |
 
-Two records run on the model with these parameters, outside CI (`make model-linearity`, `make model-tone`, run with the parameter file of that CI run). Over all 1024 codes, each held three updates, the worst INL is 0.026 LSB (at code 240) and the worst DNL 0.019 LSB (from code 255). A 499.5 kHz full-scale tone over 8192 updates gives an SFDR of 83.6 dB up to 2 MHz. Both come from the extracted bit weights and leave out what the model does not hold (the hold's tracking lag, the integrator's nonlinearity at ss_m40C_1v62 and the V-to-I converter's curvature), so the transistor INL in the table above is the figure to design with.
+Two records run on the model with these parameters, outside CI (`make model-linearity`, `make model-tone`; here `python3 -m shodac.model weights`, `linearity` and `tone` on the parameter file and the dnl bench's log at tt_027C_1v80 of that CI run, so the ten weights are the dnl bench's at reltol 1e-4). Over all 1024 codes, each held three updates, the worst INL is 0.023 LSB (at code 240) and the worst DNL 0.019 LSB (from code 255). A 499.5 kHz full-scale tone over 8192 updates gives an SFDR of 83.6 dB up to 2 MHz. Both come from the extracted bit weights and leave out what the model does not hold (the hold's tracking lag, the integrator's nonlinearity at ss_m40C_1v62 and the V-to-I converter's curvature), so the transistor INL in the table above is the figure to design with.

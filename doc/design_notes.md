@@ -220,22 +220,24 @@ The VCM tap multiplexer of the bias cell (a five-level tree of 62 nfets with ten
 
 The trim resistor first got 1/32 of a unit for its LSB source (W = 1.25 um); the narrow-width effect made that source 10 % strong, and the step from code 15 to 16 was 0.34 mV against 0.57 mV for code 0 to 1. The sources then took 1/16 to one unit at L = 20 um (W = 2.5 to 40 um), which added 1550 um2 of gate to pbias. pbias charges through its 40/20 diode, near 30 uS, and sets how fast the bias network comes up: in a whole `signoff run` of the working tree the start-up bench at ss_m40C_1v62 read 0 mA at code 0 just before the first release and IOUT still rising by 0.05 mA an update at the end of the release window, so its settle_us of 2.59 us was read against a level that had not settled. The sources are now short (L = 20, 10 and 5 um for bits 0, 1 and 2 to 4, W at least 2.42 um, 160 um2 of gate), and the widths of bits 2 to 4 are set at typical against bit 0. Operating points of the bias cell with the reference buffer read 0.715 mV a code at typical (code 15 to 16: 0.705 mV), 0.745 and 0.676 mV at ss and ff (code 15 to 16: 0.658 and 0.593 mV), and VCM 306.01 mV at code 16 at typical.
 
-The step is about 0.7 mV rather than the planned 0.5 mV. The offsets at SENSE sum to about 2.6 mV at one sigma on the drawn core (the integrator amplifier gives 2.1 mV against the planned 1 mV, see above), so 32 steps (-11.4 to +10.7 mV about code 16 at typical) span four sigma, where 0.5 mV steps covered three and left sample 9 of the CI on commit 268dc5a beyond code 0. This is the third attempt at the error on mismatch. With 0.65 mV steps (the 1/16-to-one-unit sources at L = 20 um) all ten samples of the whole `signoff run` of the working tree met it, 3.55 % worst at code 0 or 128. The half step leaves 0.07 mA of pedestal error, inside the 0.5 to 0.8 mA that the V-to-I loop's crossover is checked for.
+The step is about 0.7 mV rather than the planned 0.5 mV. The offsets at SENSE sum to about 2.6 mV at one sigma on the drawn core (the integrator amplifier gives 2.1 mV against the planned 1 mV, see above), so 32 steps (-11.4 to +10.7 mV about code 16 at typical) span four sigma, where 0.5 mV steps covered three and left sample 9 of the CI on commit 268dc5a beyond code 0. This is the third attempt at the error on mismatch, and the CI run on commit ddff9b5 met it on all ten samples (3.49 % worst, sample 3). With 0.65 mV steps (the 1/16-to-one-unit sources at L = 20 um) all ten samples of the whole `signoff run` of the working tree met it, 3.55 % worst at code 0 or 128. The half step leaves 0.07 mA of pedestal error, inside the 0.5 to 0.8 mA that the V-to-I loop's crossover is checked for.
 
 ## Sign-off time, second pass
 
 The landing CI of commit 7b72d5e did not finish within two hours: the spec check alone took 5679 s, and the planted faults ran after it. Its run order shows why the wall time exceeded the CPU time over eight: signoff queues runs in the order of the rows, the specification's rows first, so the three start-up runs (26 minutes each) began 57 minutes in and ran for the last 17 minutes beside little else. Besides the offset trim above:
 
 - fullscale, transfer and startup each ran their own trim search at every corner, three times the same two runs for one die. The first of them now runs it and writes the outcome beside the bench folders under a key of everything the search reads (corner, header with its mismatch seed, netlist without comment lines, top level, fixture, sequencer, the Python of the search); the others wait on a lock and read it. The confirming run always holds full scale for three updates at 0.4 V on the PA node, which the fullscale bench needs at typical. `signoff sim` of transfer, fullscale and startup at ff_085C_1v98 ran one search (6 minutes) for the three.
-- The model bench runs the whole modulator's five codes beside its block runs, and its core run beside the V-to-I runs, up to three ngspice runs at once. signoff reruns a planted fault's row two runs at a time, so the fault on the model row ran its three corners in two rounds (18.5 minutes after a 56-minute spec check in a whole `signoff run` of the working tree at 20:14, 4445 s and 424 CPU-minutes in all). The model's core run now takes the default tolerance (223 CPU-s for its 14 updates at typical, where the same deck at reltol 1e-4 was still running after 431 CPU-s): it serves the comparison at codes 128 to 1023, where the small weights' error of up to 0.4 mV moves the model by about 0.01 mA. The long linearity record on the model takes its ten weights from the dnl bench at typical instead (`make model-linearity` runs both benches and `python3 -m shodac.model weights` joins them).
+- The model bench runs the whole modulator's five codes beside its block runs, and its core run beside the V-to-I runs, up to three ngspice runs at once. signoff reruns a planted fault's row two runs at a time, so the fault on the model row ran its three corners in two rounds (18.5 minutes after a 56-minute spec check in a whole `signoff run` of the working tree at 20:14, 4445 s and 424 CPU-minutes in all). The model's core run was then moved to the default tolerance (223 CPU-s for its 14 updates at typical, against 529 CPU-s at reltol 1e-4), with the long linearity record taking its ten weights from the dnl bench at typical instead (`make model-linearity` runs both benches and `python3 -m shodac.model weights` joins them). At ss_m40C_1v62 that read 0.77 % against 0.63 %, but at ff_085C_1v98 the LSB weight came out half its size again, the weight check refused the readings, and the CI run on commit 4d35f5d ended with model_agreement unmeasured there. The core run is back at reltol 1e-4; the records keep the dnl bench's weights.
 - The start-up bench runs its power-up and its clock stop as two ngspice runs at once: the power-up run from zero supply to the end of the first release's window (9.25 us), and the restart run from the settled full-scale state (`.ic`, four updates at code 1023), through RESETN low, the 1 us clock stop and the release 2 us after the restart. The restart run's peak counts from its RESETN fall, the instant at which the power-up run ends; before it the run settles from its initial conditions, a stretch that the power-up run covers with the real history. The start-up runs are queued last in the spec check, and the two halves end it about 6 minutes sooner than the single 15.75 us run.
 - The start-up rows come first among the project's own rows, so the start-up runs are queued before the dnl corners and the tracking margin.
 - Tried and not kept: `.option bypass=1` (15 % faster, moved the code-128 reading by 0.15 mA); abstol 1e-11 and vntol 1e-5 (no change in run time, 129 to 132 CPU-s for the same deck). The dnl reading needs reltol 1e-4: sample 4 read 0.181 LSB at 1e-4 and 0.197, 0.169 and 0.133 LSB at 2e-4, 3e-4 and 5e-4; sample 2 read 0.287 LSB at 1e-4 and 0.662 LSB at 3e-4, so the looser tolerances misread by up to 0.38 LSB while saving only about a quarter of the run (282 against about 400 CPU-s).
+
+The CI run on a clean clone of commit ddff9b5 took 59.5 minutes of wall time and 371 CPU-minutes (spec check 47.1 minutes, about 381 ngspice minutes; planted faults 11.7 minutes), and both configurations ended SIGNOFF PASS. The start-up runs began 36 minutes in and took 9.3 to 11.7 minutes; the model fault still takes two rounds. The landing CI of 268dc5a ran its spec check about 10 % slower than the same check here, so the wall time has no margin.
 
 The transfer bench now holds its first code, 0, for five updates. In a `signoff sim` of the transfer bench at ff_085C_1v98 it read 0.7251 mA with 0.0172 mA peak to peak within the read update (0.51 mA before), and an error of 3.63 % of full scale against the 5 % limit.
 
 ## Reference resistor against the reset code
 
-The untrimmed full scale read 6.57 % high at typical (21.31 mA at code 1023 at the reset gain code 8, CI on commit 268dc5a), and the trim chose gain code 5 at typical and ff and 4 at ss, all in the lower half of the range. R_ref and its four trim segments are now 0.945 of their first lengths (151.2 kohm nominal, 2.419 kohm a step), so the reset code sits near the trimmed value and the trim keeps room both ways over corners and mismatch. An operating point of the bias cell with the reference buffer and its DAC load at typical gives VREF 0.7825 V at code 8.
+The untrimmed full scale read 6.57 % high at typical (21.31 mA at code 1023 at the reset gain code 8, CI on commit 268dc5a), and the trim chose gain code 5 at typical and ff and 4 at ss, all in the lower half of the range. R_ref and its four trim segments are now 0.945 of their first lengths (151.2 kohm nominal, 2.419 kohm a step), so the reset code sits near the trimmed value and the trim keeps room both ways over corners and mismatch. An operating point of the bias cell with the reference buffer and its DAC load at typical gives VREF 0.7825 V at code 8. In the CI run on commit ddff9b5 the untrimmed full scale read 0.31 % from 20 mA at typical (stretch limit 3 %), and the fullscale bench's trims chose gain codes 7 to 9 and offset codes 5 to 21 over the three corners and ten samples.
 
 The first restart run started with RESETN high. The sequencer's count has no reset (see the reset of the sequencer's count above), so in the co-simulation it stayed unknown until RESETN first fell, and IOUT sat flat at the `.ic` level (19.54 mA with 1 uA peak to peak at ss_m40C_1v62) for the four updates before the stop, which the SHARE-swing check of the whole run did not catch. The run now starts with the short reset of every bench's fixture, ending between the first rising and falling clock edges. In the same run the power-up half read 0 mA at code 0 just before the first release at ss_m40C_1v62: 5 us after the supply the pedestal has not formed yet at the cold corner, and the release then starts the V-to-I loop from cutoff; settle_us there was 1.92 us.
