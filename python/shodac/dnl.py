@@ -27,9 +27,8 @@ def read_time(update):
     return bench.update_start(update) + 10 * bench.CLOCK_NS + READ_AFTER_CLOCK11_NS
 
 
-def deck(corner, title, schedule, samples, tight=True):
-    """Bias cell, reference buffer, core and sequencer, with vdac read at `samples` (name, at_ns),
-    at the tolerance that sub-LSB readings need unless `tight` is false."""
+def deck(corner, title, schedule, samples):
+    """Bias cell, reference buffer, core and sequencer, with vdac read at `samples` (name, at_ns)."""
     trim_code = trim.DEFAULT_GAIN
     vref, vcm = modulator.bias_levels(corner, trim_code, OFFSET_CODE)
     settled = modulator.settled_vint(schedule[0][1], vref, vcm)
@@ -76,7 +75,7 @@ cwire_enable3 rst 0 10f
 .ic v(vint)={settled:.5f} v(vout)={settled:.5f} v(sum)={vcm:.5f} v(vref)={vref:.5f}
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1
 .option xtrtol=7
-{tolerance(corner) if tight else "* default tolerance"}
+{tolerance(corner)}
 
 .control
 set num_threads=1
