@@ -115,11 +115,11 @@ xmp_off1 poff1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=10 ad=0.725 as=
 xmp_off2 poff2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.42 l=5 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 ; 1/4 of the unit, w set at typical against bit 0 at l 20
 xmp_off3 poff3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.09 l=5 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; 1/2 of the unit, w set at typical against bit 0
 xmp_off4 poff4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.32 l=5 ad=2.9928 as=2.9928 pd=21.22 ps=21.22 ; one unit, 5 ua, w set at typical against bit 0
-xmp_offsw0 cmtrim offsetb0 poff0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
-xmp_offsw1 cmtrim offsetb1 poff1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
-xmp_offsw2 cmtrim offsetb2 poff2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
-xmp_offsw3 cmtrim offsetb3 poff3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
-xmp_offsw4 cmtrim offsetb4 poff4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 keeps the off leakage far below the 312 na step at 85 c
+xmp_offsw0 cmtrim offsetb0 poff0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 for low off leakage at 85 c against the 312 na step
+xmp_offsw1 cmtrim offsetb1 poff1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 for low off leakage at 85 c against the 312 na step
+xmp_offsw2 cmtrim offsetb2 poff2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 for low off leakage at 85 c against the 312 na step
+xmp_offsw3 cmtrim offsetb3 poff3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 for low off leakage at 85 c against the 312 na step
+xmp_offsw4 cmtrim offsetb4 poff4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 for low off leakage at 85 c against the 312 na step
 
 * level-shift resistor with its area capacitance
 xr_ls0 FB rl0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; w 2 um, 4840 um2 in all for 0.17% mismatch

@@ -42,7 +42,7 @@ The core is drawn by `layout/core.py` (gdstk), clean in Magic DRC and netgen LVS
 
 ## Results
 
-`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit ddff9b5. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. Every row is met, the untrimmed full-scale error within its stretch limit too, and the run ended SIGNOFF PASS. What stays open is the CPU time of the sign-off, listed in `signoff/pending`. The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
+`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit ddff9b5. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. Every row is met, the untrimmed full-scale error within its stretch limit too, and the run ended SIGNOFF PASS. What stays open is listed in `signoff/pending`: the CPU time of the sign-off, and the start-up peak, whose restart run leaves out its own start from initial conditions, which overshoots to 21.117 mA at ss_m40C_1v62 (design notes). The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

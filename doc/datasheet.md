@@ -58,7 +58,7 @@ The clock must run whenever RESETN is high, because the reference buffer carries
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit ddff9b5 (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one, and every row is met.
+Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit ddff9b5 (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one, and every row is met as judged. The start-up peak is judged in its restart run only from the RESETN fall on; the run's start from initial conditions, which it leaves out, overshoots to 21.117 mA at ss_m40C_1v62, and the bench is to be mended (`signoff/pending`).
 
 | Characteristic | Limit | Worst | Unit | Where | Range | Source |
 |---|---|---|---|---|---|---|

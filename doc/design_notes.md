@@ -241,3 +241,7 @@ The transfer bench now holds its first code, 0, for five updates. In a `signoff 
 The untrimmed full scale read 6.57 % high at typical (21.31 mA at code 1023 at the reset gain code 8, CI on commit 268dc5a), and the trim chose gain code 5 at typical and ff and 4 at ss, all in the lower half of the range. R_ref and its four trim segments are now 0.945 of their first lengths (151.2 kohm nominal, 2.419 kohm a step), so the reset code sits near the trimmed value and the trim keeps room both ways over corners and mismatch. An operating point of the bias cell with the reference buffer and its DAC load at typical gives VREF 0.7825 V at code 8. In the CI run on commit ddff9b5 the untrimmed full scale read 0.31 % from 20 mA at typical (stretch limit 3 %), and the fullscale bench's trims chose gain codes 7 to 9 and offset codes 5 to 21 over the three corners and ten samples.
 
 The first restart run started with RESETN high. The sequencer's count has no reset (see the reset of the sequencer's count above), so in the co-simulation it stayed unknown until RESETN first fell, and IOUT sat flat at the `.ic` level (19.54 mA with 1 uA peak to peak at ss_m40C_1v62) for the four updates before the stop, which the SHARE-swing check of the whole run did not catch. The run now starts with the short reset of every bench's fixture, ending between the first rising and falling clock edges. In the same run the power-up half read 0 mA at code 0 just before the first release at ss_m40C_1v62: 5 us after the supply the pedestal has not formed yet at the cold corner, and the release then starts the V-to-I loop from cutoff; settle_us there was 1.92 us.
+
+## Start of the restart run
+
+Read back from the CI run on commit ddff9b5: the restart run starts from the same `.ic` as the other benches, which puts VINT and VOUT at the nominal full-scale level, and the integrator then moves to its true level. Before its RESETN fall, the part that the bench does not judge, IOUT peaks at 21.117 mA at ss_m40C_1v62 (19.989 at tt, 20.370 at ff), above the 21 mA of startup_peak, while the judged part from the RESETN fall on peaks at 20.144 mA there. The overshoot comes from the initial conditions, not from any event at the pins, but leaving it out is what lets the row read as met at ss, so the bench must not rest on it. The mend is to start the restart run at code 0 from its `.ic`, step to 1023 as a real code step and judge the whole run; it is not made yet and stands in `signoff/pending` as startup_restart_start.
