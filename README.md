@@ -22,7 +22,7 @@ Two static trims are chosen once at 27 C and 1.8 V and then held.
 
 A first reading at the reset values takes the current at codes 128 and 1023. The offset code follows from the pedestal of the straight line through them and the gain code from its slope, because code 0 itself may sit in a dead zone. A confirming reading at codes 0, 128 and 1023 checks the result against 0.65 mA at code 0 and 20 mA at code 1023. `python/shodac/trim.py` holds the procedure.
 
-RESETN low holds the code register at zero while the sequence keeps running, so the output falls to its pedestal. The clock must run whenever RESETN is high. A clock stop is entered with RESETN low and left with RESETN held low for at least 2 us of running clock, because VREF drifts up while the DAC draws no charge. After power-up RESETN must stay low until the supply has been up for 5 us.
+RESETN low holds the code register at zero while the sequence keeps running, so the output falls to its pedestal. The clock must run whenever RESETN is high. A clock stop is entered with RESETN low and left with RESETN held low for at least 2 us of running clock, because VREF drifts up while the DAC draws no charge. After a power-up whose supply rises in 1 us, RESETN must stay low until the supply has been up for 5 us. That wait was run with the 1 us ramp only. With a supply that rises in 0.1 us, the bias currents take about 2.5 us to come up and VREF, VREFRAW and VCM then settle with time constants near 1 us, so a release 5 us after the supply is up does not settle within the 3 us of the start-up row. While RESETN is low after power-up, the output reaches its pedestal only once the references have settled.
 
 ## Blocks
 
@@ -83,7 +83,7 @@ The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, 
 
 ## Benches
 
-Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm in parallel, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF and VCM from an operating point of the bias cell at the run's corner), except the start-up bench's power-up run. The command benches are Python (`python/shodac`). The trims of a die are chosen once at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then held at the corner: the first of fullscale, transfer and startup to reach a corner or sample runs the search, and the others read its outcome (`build/signoff/shodac/spec/trim/`, keyed by everything the search reads). The start-up bench runs its power-up and its clock stop as two ngspice runs at once, and the model bench up to three, so that the planted fault on the model row, which signoff reruns two runs at a time, stays short.
+Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm from VDD in parallel, so that the pin takes about 5.1 uA, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. The untrimmed full scale moves one to one with the reference current, so the error before trim is stated for that 5.1 uA. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF and VCM from an operating point of the bias cell at the run's corner), except the start-up bench's power-up run. The command benches are Python (`python/shodac`). The trims of a die are chosen once at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then held at the corner: the first of fullscale, transfer and startup to reach a corner or sample runs the search, and the others read its outcome (`build/signoff/shodac/spec/trim/`, keyed by everything the search reads). The start-up bench runs its power-up and its clock stop as two ngspice runs at once, and the model bench up to three, so that the planted fault on the model row, which signoff reruns two runs at a time, stays short.
 
 The minutes below are ngspice minutes of each run of the CI sign-off on commit ddff9b5 (the time from each deck's writing to the end of its log, added over a run's decks), with up to eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. A trim search is counted in the run that made it, so fullscale, transfer and startup show it at some corners and not at others. Each budget allows about 10 % over the slowest run of its bench. The whole `.ci/run` took 59.5 minutes of wall time and 371 CPU-minutes of user time: the spec check 47.1 minutes and about 381 ngspice minutes, the planted faults 11.7 minutes, two rounds of the model bench. That is within the 60 minutes, by half a minute, but over the 330 CPU-minutes that the budgets may add up to, so the CPU time is open in `signoff/pending`. The 23 dnl runs at reltol 1e-4 take 139 of the 381 minutes (`doc/design_notes.md`).
 

@@ -54,11 +54,11 @@ Both trims are chosen once at 27 C and 1.8 V and then held.
 
 ## Clock stop and power-up
 
-The clock must run whenever RESETN is high, because the reference buffer carries the DAC's average charge and VREF climbs while the DAC draws none. A clock stop is entered with RESETN low and left with RESETN held low for at least 2 us of running clock, while the output stays at its pedestal. After power-up RESETN must stay low until the supply has been up for 5 us. No update exceeds 21 mA on the way up.
+The clock must run whenever RESETN is high, because the reference buffer carries the DAC's average charge and VREF climbs while the DAC draws none. A clock stop is entered with RESETN low and left with RESETN held low for at least 2 us of running clock, while the output stays at its pedestal. After a power-up whose supply rises in 1 us, RESETN must stay low until the supply has been up for 5 us, and no update exceeds 21 mA on the way up. Only the 1 us ramp was run. After a supply ramp of 0.1 us the bias currents take about 2.5 us to come up and the references then settle with time constants near 1 us, so a release 5 us after the supply is up does not settle within 3 us. While RESETN is low after power-up, the output reaches its pedestal only once the references have settled.
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit ddff9b5 (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. Every row holds at every corner unless its Where column names one, and every row is met as judged. The start-up peak is judged in its restart run only from the RESETN fall on; the run's start from initial conditions, which it leaves out, overshoots to 21.117 mA at ss_m40C_1v62, and the bench is to be mended (`signoff/pending`).
+Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit ddff9b5 (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. The bench feeds IREF as 5 uA with 10 Mohm from VDD in parallel, so the pin takes about 5.1 uA, and the untrimmed full scale moves one to one with the reference current. Every row holds at every corner unless its Where column names one, and every row is met as judged. The start-up peak is judged in its restart run only from the RESETN fall on; the run's start from initial conditions, which it leaves out, overshoots to 21.117 mA at ss_m40C_1v62, and the bench is to be mended (`signoff/pending`).
 
 | Characteristic | Limit | Worst | Unit | Where | Range | Source |
 |---|---|---|---|---|---|---|

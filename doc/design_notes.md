@@ -245,3 +245,9 @@ The first restart run started with RESETN high. The sequencer's count has no res
 ## Start of the restart run
 
 Read back from the CI run on commit ddff9b5: the restart run starts from the same `.ic` as the other benches, which puts VINT and VOUT at the nominal full-scale level, and the integrator then moves to its true level. Before its RESETN fall, the part that the bench does not judge, IOUT peaks at 21.117 mA at ss_m40C_1v62 (19.989 at tt, 20.370 at ff), above the 21 mA of startup_peak, while the judged part from the RESETN fall on peaks at 20.144 mA there. The overshoot comes from the initial conditions, not from any event at the pins, but leaving it out is what lets the row read as met at ss, so the bench must not rest on it. The mend is to start the restart run at code 0 from its `.ic`, step to 1023 as a real code step and judge the whole run; it is not made yet and stands in `signoff/pending` as startup_restart_start.
+
+## Power-up wait and reference current
+
+The power-up rule of 5 us rested on the start-up bench alone, whose supply rises in 1 us. In hand runs of the whole modulator outside CI with a supply that rose in 0.1 us (IREF rising with it, no initial conditions, code 1023 and the corner's trims at the pins, RESETN released 5 us after the supply was up), VREF was still 9 to 15 % below its later value at the release at tt_027C_1v80, ss_m40C_1v62 and ff_085C_1v98, the output sat near 0 mA rather than at its pedestal, and the current then took 3.4 us (tt) and 3.7 us (ss) to stay within 1 % of full scale of its settled level. After the fast ramp the bias currents need about 2.5 us to come up, and VREF, VREFRAW and VCM then settle with time constants near 1 us. With a 5 us ramp the same release settled within 1.2 us at typical. The README, the datasheet and the start-up row now name the 1 us ramp, and say that the output reaches its pedestal with RESETN low only once the references have settled. No circuit was changed.
+
+The bench fixture's 10 Mohm beside the 5 uA source runs from VDD, so IREF is about 5.1 uA in every bench, and the untrimmed full scale follows the reference current one to one. In hand runs at tt_027C_1v80 with TRIM 8 and OFFSET 16, code 1023 read 19.92 mA with the fixture, 19.52 mA (2.4 %) with exactly 5 uA and 19.25 mA (3.75 %, beyond the 3 % stretch limit) with the 10 Mohm returned to VSS. The error before trim is stated for the fixture's current, and the documents say so.
