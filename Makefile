@@ -7,10 +7,11 @@ RTL := rtl/sequencer.sv
 CORNER ?= tt_027C_1v80
 CROSSED := ss_m40C_1v62_rlow ff_085C_1v62_rhigh ff_085C_1v62_rlow ss_085C_1v98_rhigh
 BENCH ?= pm_refbuf
+CROSSINGS := tt_m40C_1v62,tt_m40C_1v98,tt_085C_1v62,tt_085C_1v98,ss_m40C_1v98,ss_085C_1v98_rhigh,ff_m40C_1v62,ff_m40C_1v98,ff_085C_1v62_rlow
 
 PIP_INSTALL := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all python test typical crossed flow flow-png rtl plots model-linearity model-tone signoff clean
+.PHONY: all python test typical crossed crossings flow flow-png rtl plots model-linearity model-tone signoff clean
 
 all: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_gates.spice build/model/shodac.vvp layout build/extracted/core_merged.spice
 
@@ -46,6 +47,10 @@ typical: all python
 # crossings of process, supply, temperature and passives beyond the signed-off corners
 crossed: all python
 	for corner in $(CROSSED); do signoff sim benches/crossed.toml $(BENCH) --corner $$corner --samples 0 || exit 1; done
+
+# fullscale and transfer at the crossings of -40 and 85 C with 1.62 and 1.98 V that the signed-off corners leave out
+crossings: all python
+	signoff sim benches/crossed.toml transfer fullscale --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 
 # the sequencer through the stock OpenROAD flow, timed at its slow and fast corners
 flow:

@@ -17,8 +17,9 @@ vcode7 code7_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033
 vcode8 code8_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
 vcode9 code9_source 0 pwl(0 0 395.833n 0 396.033n {vdd} 3395.833n {vdd} 3396.033n 0)
 
-* the integrator starts at the pedestal, above the level shift, so the V-to-I amplifier starts in regulation
-.ic v(xdut.vint)=0.30325 v(xdut.vout)=0.30325 v(xdut.sum)=0.3 v(xdut.vref)=0.8
+* the integrator starts at the pedestal of typical, 3.25 mV above the level shift there, so the V-to-I
+* amplifier starts in regulation at typical; elsewhere the first updates settle from it, before the step
+.ic v(xdut.vint)=0.30981 v(xdut.vout)=0.30981 v(xdut.sum)=0.3 v(xdut.vref)=0.8
 
 * keeps the default truncation tolerance, which the d_cosim sequencer would cut to 1 and so double the run time
 .option xtrtol=7

@@ -78,8 +78,9 @@ xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 
 * common-mode resistor and offset trim
 * vcm = 5 ua x (r_main + r_trim) + offset code x i_lsb x r_trim, 0.7 mv a step at typical; at code 16
-* that is 304.3 mv at typical, 2.2 mv below the 60 kohm level shift: the whole modulator then gives about
-* the 0.65 ma pedestal at code 16, because the amplifiers and the integrator add their own offsets
+* that is 299.8 mv at typical, 6.8 mv below the 60 kohm level shift: the whole modulator then gives about
+* the 0.65 ma pedestal at code 16, because the amplifiers and the integrator add their own offsets, most
+* of it the channel charge that the 16 um cl switch leaves on sum at the end of each transfer
 xr_cm0 VCM rc0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm1 rc0 rc1 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm2 rc1 rc2 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
@@ -90,8 +91,7 @@ xr_cm6 rc5 rc6 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the 
 xr_cm7 rc6 rc7 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm8 rc7 rc8 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm9 rc8 rc9 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
-xr_cm10 rc9 rc10 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
-xr_cm11 rc10 cmtrim sky130_fd_pr__res_generic_po w=2 l=9.2361 ; 229 ohm, brings vcm at code 16 to 304.3 mv at typical, where the corners trimmed 2.5 codes down
+xr_cm10 rc9 cmtrim sky130_fd_pr__res_generic_po w=2 l=176 ; short piece, 4.4 mv below a whole one at typical, centres the corners' offset codes on 16
 xr_trim_cm cmtrim VSS sky130_fd_pr__res_generic_po w=2 l=83.8930 ; 2.08 kohm, 0.65 mv for a 312.5 na lsb (0.7 mv read at typical), so 32 codes span 4 sigma of the 2.6 mv offset
 
 * offset inverters: a set bit turns its source on

@@ -1074,9 +1074,9 @@ def build():
     # cl switches
     y0 = -3.4
     part, local = row([("tie", "ptap", 0.5, 2.0, "VSS"), (None, "space", 0.4),
-                       ("sum", "nlvt", 2.0, 0.15, ["cltop", "TRANSFER", "SUM", "TRANSFER", "cltop"]),
+                       ("sum", "nlvt", 2.0, 0.15, ["cltop", "TRANSFER", "SUM", "TRANSFER"] * 4 + ["cltop"]),
                        (None, "space", 0.4),
-                       ("short", "nlvt", 2.0, 0.15, ["cltop", "RESET", "VINTFB", "RESET", "cltop"])],
+                       ("short", "nlvt", 2.0, 0.15, ["cltop", "RESET", "VINTFB", "RESET"] * 4 + ["cltop"])],
                       {"VSS": 0.35, "SUM": 1.0, "VINTFB": 1.0, "cltop": 1.65})
     top.place(part, switch_x, y0)
     sw = moved(local, switch_x, y0)

@@ -19,11 +19,11 @@ CONFIRM_STEPS = [(0, 3), (trim.LOW_CODE, 4), (trim.HIGH_CODE, 5)]
 LOW_PA_UPDATES = 3
 
 
-def settled_vint(code, vref_volts, vcm_volts):
-    """Integrator output for a held code, used as the starting state. It includes the pedestal,
-    because a start below the level shift rails the V-to-I amplifier, which then takes several
-    updates to recover at the pedestal current."""
-    return vcm_volts + trim.PEDESTAL_MA * SENSE_OHM * 1e-3 + INTEGRATOR_GAIN * vref_volts * code / 1024
+def settled_vint(code, vref_volts, zero_volts):
+    """Integrator output for a held code, used as the starting state, from the level that gives
+    zero current. It includes the pedestal, because a start below the level shift rails the V-to-I
+    amplifier, which then takes several updates to recover at the pedestal current."""
+    return zero_volts + trim.PEDESTAL_MA * SENSE_OHM * 1e-3 + INTEGRATOR_GAIN * vref_volts * code / 1024
 
 
 def static_pins(name, code, bits):
@@ -63,16 +63,21 @@ _LEVELS = {}
 _LEVELS_LOCK = threading.Lock()
 
 
-def bias_levels(corner, gain_code, offset_code, at_trim_point=False):
-    """VREF and VCM with the average load of the dac, from an operating point of the bias cell and
-    the reference buffer. Runs start from them, because VCM follows the resistor corner by up to 15 %.
-    Each set of codes is run once a bench, and one run at a time, because the model bench runs the
-    whole modulator beside its block runs in the same folder."""
+def levels(corner, gain_code, offset_code, at_trim_point=False):
+    """VREF, VCM and FB at zero output current, with the average load of the dac, from an operating
+    point of the bias cell and the reference buffer. Runs start from them, because VCM follows the
+    resistor corner by up to 15 %. Each set of codes is run once a bench, and one run at a time,
+    because the model bench runs the whole modulator beside its block runs in the same folder."""
     key = (str(corner.folder), gain_code, offset_code, at_trim_point)
     with _LEVELS_LOCK:
         if key not in _LEVELS:
             _LEVELS[key] = _run_levels(corner, gain_code, offset_code, at_trim_point)
         return _LEVELS[key]
+
+
+def bias_levels(corner, gain_code, offset_code, at_trim_point=False):
+    """VREF and VCM, as `levels` gives them."""
+    return levels(corner, gain_code, offset_code, at_trim_point)[:2]
 
 
 def _run_levels(corner, gain_code, offset_code, at_trim_point):
@@ -90,11 +95,12 @@ set num_threads=1
 op
 let vref_settled = v(vref)
 let vcm_settled = v(vcm)
-print vref_settled vcm_settled
+let fb_settled = v(fb)
+print vref_settled vcm_settled fb_settled
 .endc
 .end
 """
-    return tuple(bench.need(bench.run(corner, "levels", text), "vref_settled", "vcm_settled"))
+    return tuple(bench.need(bench.run(corner, "levels", text), "vref_settled", "vcm_settled", "fb_settled"))
 
 
 def held(update):
@@ -124,8 +130,10 @@ def deck(corner, title, *, gain_code, offset_code, schedule, pa, stop_ns, at_tri
     trim.scale(gain_code)
     trim.check_offset(offset_code)
     settings = corner_settings(at_trim_point)
-    vref_volts, vcm_volts = bias_levels(corner, gain_code, offset_code, at_trim_point)
-    start = settled_vint(schedule[0][1], vref_volts, vcm_volts)
+    # vint starts from the level shift rather than vcm, because the integrator's own offset, which
+    # the offset trim takes out through vcm, would otherwise start vout below fb at a low code
+    vref_volts, vcm_volts, fb_volts = levels(corner, gain_code, offset_code, at_trim_point)
+    start = settled_vint(schedule[0][1], vref_volts, fb_volts)
     measures = [f"meas tran {name} avg i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in averages]
     measures += [f"meas tran {name} pp i(viout) from={begin:.4f}n to={end:.4f}n" for name, begin, end in ripples]
     measures += [f"meas tran {name} find v({node}) at={at:.4f}n" for name, at in samples]

@@ -93,8 +93,8 @@ rreset reset_source resetn 1k
 
 
 def restart_deck(corner, gain_code, offset_code):
-    vref, vcm = modulator.bias_levels(corner, gain_code, offset_code)
-    start = modulator.settled_vint(CODE, vref, vcm)
+    vref, vcm, fb = modulator.levels(corner, gain_code, offset_code)
+    start = modulator.settled_vint(CODE, vref, fb)
     return head(corner, "clock stop and restart", gain_code, offset_code) + f"""
 vsupply vdd_bench 0 {{vdd}}
 vsupply_meter vdd_bench vdd 0
