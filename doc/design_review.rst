@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working from the requirements and the plan alone (R1 to R8, and S1 from a second reading). The first transistor-level cut was then reviewed from its netlists, its benches and a settled full-scale transient (F1 to F7), and the changed plan once more (A1 to A5). Later findings on the built design follow (D1 on). The table keeps each failing case, its severity, the fix, the test or run that covers it and its result. Figures name their source: "CI" is the sign-off run of ``.ci/run`` on a clean clone named in the README, on the extracted core, and other runs are named where they are given.
+The plan was reviewed before any design work by reviewers who had no part in it, working from the requirements and the plan alone (R1 to R8, and S1 from a second reading). The first transistor-level cut was then reviewed from its netlists, its benches and a settled full-scale transient (F1 to F7), and the changed plan once more (A1 to A5). Later findings on the built design follow (D1 on). The table keeps each failing case, its severity, the fix, the test or run that covers it and its result. Figures name their source: "CI" is the sign-off run of ``.ci/run`` on a clean clone of commit ddff9b5, on the extracted core, and other runs are named where they are given.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - CF = 2 Cu, so p = 0.2 and p^5 = 0.03 %, and a 0.5 % ripple budget.
      - settling 0.153 % worst over both steps and three corners (CI), met
    * - D1
-     - A 0.1 us supply ramp with RESETN released 5 us later settles in 3.4 to 3.7 us, and the untrimmed error assumes 5.1 uA into IREF.
+     - A 0.1 us supply ramp needs 3.4 to 3.7 us after the 5 us wait, and the untrimmed error assumes 5.1 uA.
      - Documents overstate
-     - Both documents name the 1 us ramp and the 5.1 uA.
-     - Runs in the design notes (power-up wait and reference current); no circuit change
+     - Documents name both.
+     - Hand runs, design notes
+   * - D2
+     - At ss, 85 C, 1.62 V the CL switches leave CL uncleared and the transfer unsettled (22.34 mA, INL 2.27 %).
+     - Breaks fs_current, inl
+     - CL switches 16 um, VCM recentred.
+     - slow_hot CI on 758ed1b, 19.70 mA, INL 0.036 %

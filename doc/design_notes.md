@@ -244,7 +244,37 @@ The first restart run started with RESETN high. The sequencer's count has no res
 
 ## Start of the restart run
 
-Read back from the CI run on commit ddff9b5: the restart run starts from the same `.ic` as the other benches, which puts VINT and VOUT at the nominal full-scale level, and the integrator then moves to its true level. Before its RESETN fall, the part that the bench does not judge, IOUT peaks at 21.117 mA at ss_m40C_1v62 (19.989 at tt, 20.370 at ff), above the 21 mA of startup_peak, while the judged part from the RESETN fall on peaks at 20.144 mA there. The overshoot comes from the initial conditions, not from any event at the pins, but leaving it out is what lets the row read as met at ss, so the bench must not rest on it. The mend is to start the restart run at code 0 from its `.ic`, step to 1023 as a real code step and judge the whole run; it is not made yet and stands in `signoff/pending` as startup_restart_start.
+Read back from the CI run on commit ddff9b5: the restart run starts from the same `.ic` as the other benches, which puts VINT and VOUT at the nominal full-scale level, and the integrator then moves to its true level. Before its RESETN fall, the part that the bench does not judge, IOUT peaks at 21.117 mA at ss_m40C_1v62 (19.989 at tt, 20.370 at ff), above the 21 mA of startup_peak, while the judged part from the RESETN fall on peaks at 20.144 mA there. The overshoot comes from the initial conditions, not from any event at the pins, but leaving it out is what lets the row read as met at ss, so the bench must not rest on it. The mend is to start the restart run at code 0 from its `.ic`, step to 1023 as a real code step and judge the whole run; it is not made yet and stands in `signoff/pending` as startup_restart_start. In the CI run on commit 758ed1b, whose runs start VINT from FB, the left-out stretch peaked at 20.248 mA at ff_085C_1v98.
+
+## Slow and hot at the low supply
+
+The signed-off corners pair slow transistors with -40 C and fast ones with 85 C, and the crossed runs took slow and hot only at 1.98 V, with the short benches alone, so no run of the whole modulator had slow transistors at 85 C and 1.62 V. There, with res and cap high, `signoff run signoff/slow_hot.toml` on commit 4477ff7 read 22.34 mA at code 1023 (limit 19 to 21 mA), an INL of 2.27 % and a function error of 11.56 %.
+
+The reset switch of CL, two 2 um lvt fingers between the CL top plate and VINTFB, conducts at VINT, 0.37 to 0.50 V at that corner because VCM follows the high poly resistors, so its gate has little overdrive at 1.62 V and 85 C. It left CL at about a tenth of its voltage after the 9 ns reset phase (-26 mV at code 1023 on the extracted core). The integrator then leaked less in each update and its gain grew with the code, since the switch's drive falls as VINT rises.
+
+A reset switch four times as wide cleared CL to -0.2 mV, but VINT still bowed by -1.24 % of its span at code 512. These figures come from hand runs of the core with the bias cell, reference buffer and sequencer at reltol 1e-4, VINT averaged over clocks 4 to 10 of the last update of each code. At the default tolerance the same runs scattered by about 0.3 % and could not rank the candidates. In each transfer C2 and CL trade their charge (at code 1023 about 0.84 pC each way), C2's through its transfer switches and the amplifier and CL's through the 4 um switch to SUM, and at this corner that exchange was still moving at the end of the transfer phase (SUM 20 mV off at code 1023, CL top plate 11 mV from SUM). Widening the C2 transfer and bottom-plate switches instead left -0.36 %. A CL-to-SUM switch of 12 um gave -0.055 %, and 16 um gave -0.016 % there, +0.019 % at tt_027C_1v80, +0.045 % at ff_085C_1v98 and -0.28 % at ss_m40C_1v62, where the 4 um switch gave -0.28 % as well. Both CL switches are now 16 um in eight fingers, the transfer phase margin at ff_085C_1v98 moved from 61.6 to 60.6 degrees, and the drawn core stays clean in DRC and LVS.
+
+The wider switch leaves about 4 mV more channel charge on SUM at the end of each transfer, so the offset codes moved 3 to 6 codes down and the error before trim at typical rose to 3.0 %. It also exposed a fault of the benches. They started VINT at VCM plus the pedestal, which now lay below FB. The V-to-I amplifier then started railed and recovered only after several updates, so the 27 C trim run read 0.002 mA at code 0 and the transfer bench 0.22 mA with 0.41 mA peak to peak in its read update at ss_085C_1v62. Runs now start VINT from FB of the bias operating point plus the pedestal, and R_cm is shorter (its last piece 176 um long), which lowers VCM by 4.4 mV at typical and brings the corners back to offset codes 16, 19 and 11 at tt, ss and ff (`signoff sim` of fullscale on the working tree).
+
+In the CI run on a clean clone of commit 758ed1b, `signoff/slow_hot.toml` read 19.70 mA at full scale, an INL of 0.036 %, a function error of 1.95 % and 0.059 % of ripple at ss_085C_1v62, and the three signed-off corners kept every row (INL 0.38 % at ss_m40C_1v62 against 0.71 % before, transfer-phase margin 60.6 degrees at ff_085C_1v98, 60.4 degrees on the drawn core alone). The worst DNL sample moved from 0.29 to 0.37 LSB, because the mismatch draws follow the device list of the extracted core, which the new fingers changed.
+
+### Crossings of temperature and supply
+
+After the repair the fullscale and transfer benches were run once at the crossings of -40 and 85 C with 1.62 and 1.98 V that the signed-off corners leave out, passives paired with the process as at those corners (`make crossings` on commit 758ed1b, extracted core). Trims were chosen at 27 C and 1.8 V and held.
+
+| Crossing | Gain, offset code | Full scale at 1.0 V, 0.4 V (mA) | Headroom (%) | INL (%) | Function error (%) | Code 0 (mA) | Ripple (%) |
+|---|---|---|---|---|---|---|---|
+| tt_m40C_1v62 | 9, 16 | 19.67, 19.67 | 0.001 | 0.007 | 2.38 | 0.476 | 0.120 |
+| tt_m40C_1v98 | 9, 16 | 20.27, 20.27 | 0.018 | 0.055 | 4.37 | 0.873 | 0.140 |
+| tt_085C_1v62 | 9, 16 | 19.83, 19.83 | 0.005 | 0.114 | 2.00 | 0.401 | 0.095 |
+| tt_085C_1v98 | 9, 16 | 20.30, 20.30 | 0.000 | 0.017 | 4.24 | 0.847 | 0.160 |
+| ss_m40C_1v98 | 9, 19 | 20.12, 20.12 | 0.001 | 0.119 | 3.92 | 0.783 | 0.126 |
+| ss_085C_1v98_rhigh | 9, 19 | 20.00, 20.01 | 0.039 | 0.066 | 3.63 | 0.725 | 0.152 |
+| ff_m40C_1v62 | 8, 11 | 19.43, 19.43 | 0.021 | 0.414 | 2.76 | 0.396 | 0.092 |
+| ff_m40C_1v98 | 8, 11 | 20.22, 20.22 | 0.002 | 0.041 | 5.07 | 1.014 | 0.215 |
+| ff_085C_1v62_rlow | 8, 11 | 19.71, 19.70 | 0.016 | 0.029 | 1.47 | 0.294 | 0.145 |
+
+Every full scale, INL, headroom and ripple figure is within its limit. The function error misses its 5 % limit at ff_m40C_1v98, where code 0 reads 1.014 mA, 5.07 % of full scale against an ideal 0 mA. The pedestal rises with the supply at every process, by about 0.4 mA from 1.62 to 1.98 V, so the 0.65 mA trimmed at 1.8 V leaves little room at 1.98 V. A `signoff sim` of the transfer bench on the circuits of commit cc82baf, before the repair, read 0.949 mA and 4.74 % there (and 0.799 mA at tt_m40C_1v98, 0.523 mA at tt_085C_1v62), so the wider CL switch added about 0.07 mA to a margin that was already thin. The cause of the supply dependence has not been found, and the miss stands in `signoff/pending`.
 
 ## Power-up wait and reference current
 
