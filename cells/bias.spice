@@ -91,7 +91,7 @@ xr_cm6 rc5 rc6 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the 
 xr_cm7 rc6 rc7 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm8 rc7 rc8 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm9 rc8 rc9 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
-xr_cm10 rc9 cmtrim sky130_fd_pr__res_generic_po w=2 l=176 ; short piece, 4.4 mv below a whole one at typical, centres the corners' offset codes on 16
+xr_cm10 rc9 cmtrim sky130_fd_pr__res_generic_po w=2 l=176 ; short last piece for 299.8 mv at code 16 at typical, which centres the corners' offset codes on 16
 xr_trim_cm cmtrim VSS sky130_fd_pr__res_generic_po w=2 l=83.8930 ; 2.08 kohm, 0.65 mv for a 312.5 na lsb (0.7 mv read at typical), so 32 codes span 4 sigma of the 2.6 mv offset
 
 * offset inverters: a set bit turns its source on

@@ -101,7 +101,7 @@ xcl28 cltop VINTFB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * 1.2 % of its span at code 512, because cl and c2 then trade their charge through the amplifier
 xclsum cltop TRANSFER SUM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * reset shorts the plates through vintfb near vint, where the gate has least drive at 1.62 v and 85 c;
-* 16 um clears cl to 0.2 mV there within the 9 ns phase, 4 um left a tenth of its voltage
+* 16 um clears cl to 0.2 mv there within the 9 ns phase, 4 um left a tenth of its voltage
 xclshort cltop RESET VINTFB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends integrator
