@@ -42,7 +42,7 @@ The core is drawn by `layout/core.py` (gdstk), clean in Magic DRC and netgen LVS
 
 ## Results
 
-`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 758ed1b. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. Every row is met, the untrimmed full-scale error within its stretch limit too, and the run ended SIGNOFF PASS. What stays open is listed in `signoff/pending`: the time of the sign-off, and the start-up peak, whose restart run still judges its current only from its RESETN fall and leaves out its own start from initial conditions (in this run that start peaked at 20.248 mA, at ff_085C_1v98). The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
+`doc/datasheet.md` describes the modulator as a reference manual, with its electrical characteristics and plots. Every figure below comes from `signoff run signoff/shodac.toml` within `.ci/run` on a clean clone of commit 758ed1b. The core (dac, integrator and hold) is simulated from its extracted layout (capacitance only, parallel fingers joined by `python/shodac/merge.py`), and bias, refbuf and vtoi from their schematics, which signoff's status column calls "on the schematic". The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and the mismatch rows use fixed seeds at typical. Every row is met, the untrimmed full-scale error within its stretch limit too, and the run ended SIGNOFF PASS. What stays open is listed in `signoff/pending`: the time of the sign-off, and the start-up peak, whose restart run still judges its current only from its RESETN fall and leaves out its own start from initial conditions (in this run that start peaked at 20.248 mA, at ff_085C_1v98), and the function error at ff_m40C_1v98, a crossing outside these corners (Crossed corners below). The model rows compare the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ The minutes below are ngspice minutes of each run of the CI sign-off on commit 7
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI at crossings of process, supply, temperature and passives that the specification allows (`make crossed BENCH=name`), on an earlier cut of the circuits, and nothing failed. The fullscale and transfer benches were run once on commit 758ed1b at the nine crossings of -40 and 85 C with 1.62 and 1.98 V that the signed-off corners and `signoff/slow_hot.toml` leave out (`make crossings`). Every full-scale, INL, headroom and ripple figure is within its limit, with 19.43 to 20.30 mA at full scale and 0.41 % worst INL (ff_m40C_1v62). The function error misses its 5 % limit at ff_m40C_1v98 with 5.07 %, because the pedestal rises with the supply and reads 1.014 mA at code 0 there. That miss stands in `signoff/pending`, and `doc/design_notes.md` lists every figure.
+Each block's shortest bench was run once outside CI at crossings of process, supply, temperature and passives that the specification allows (`make crossed BENCH=name`), on an earlier cut of the circuits, and nothing failed. The fullscale and transfer benches were run once on commit 758ed1b at the nine crossings of -40 and 85 C with 1.62 and 1.98 V that the signed-off corners and `signoff/slow_hot.toml` leave out (`make crossings`), with the core from its extracted layout and bias, refbuf and vtoi from their schematics, as in the sign-off. Every full-scale, INL, headroom and ripple figure is within its limit, with 19.43 to 20.30 mA at full scale and 0.41 % worst INL (ff_m40C_1v62). The function error misses its 5 % limit at ff_m40C_1v98 with 5.07 %, because the pedestal rises with the supply and reads 1.014 mA at code 0 there. That miss stands in `signoff/pending`, and `doc/design_notes.md` lists every figure.
 
 ## Use
 

@@ -97,7 +97,7 @@ The drawn core alone (`signoff run signoff/core.toml` in the same CI run) passed
 | Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 60.365 | deg | ff_085C_1v98 | 60.365 | 72.883 | met |
 | Largest difference between the extracted capacitances of the C1 top, vdac and Cd top nodes, vdac less twice its coupling to C1 top | at most 0.3 | 0.0496 | fF | tt_027C_1v80 | 0.0496 | 0.0496 | met |
 
-The same limits hold with slow transistors at 85 C and 1.62 V, res and cap high (`signoff run signoff/slow_hot.toml` in the same CI run, SIGNOFF PASS). At the other crossings of -40 and 85 C with 1.62 and 1.98 V the fullscale and transfer benches, run once on commit 758ed1b (`make crossings`), met every limit but one. At ff_m40C_1v98 code 0 reads 1.014 mA, so the function error is 5.07 % against 5 %, because the pedestal rises by about 0.4 mA from 1.62 to 1.98 V.
+The same limits hold with slow transistors at 85 C and 1.62 V, res and cap high (`signoff run signoff/slow_hot.toml` in the same CI run, SIGNOFF PASS). At the other crossings of -40 and 85 C with 1.62 and 1.98 V the fullscale and transfer benches, run once on commit 758ed1b (`make crossings`, extracted core, other blocks from their schematics), met every limit but one. At ff_m40C_1v98 code 0 reads 1.014 mA, so the function error is 5.07 % against 5 %, because the pedestal rises by about 0.4 mA from 1.62 to 1.98 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -260,7 +260,7 @@ In the CI run on a clean clone of commit 758ed1b, `signoff/slow_hot.toml` read 1
 
 ### Crossings of temperature and supply
 
-After the repair the fullscale and transfer benches were run once at the crossings of -40 and 85 C with 1.62 and 1.98 V that the signed-off corners leave out, passives paired with the process as at those corners (`make crossings` on commit 758ed1b, extracted core). Trims were chosen at 27 C and 1.8 V and held.
+After the repair the fullscale and transfer benches were run once at the crossings of -40 and 85 C with 1.62 and 1.98 V that the signed-off corners leave out, passives paired with the process as at those corners (`make crossings` on commit 758ed1b, extracted core, bias cell, reference buffer and V-to-I converter from their schematics). Trims were chosen at 27 C and 1.8 V and held.
 
 | Crossing | Gain, offset code | Full scale at 1.0 V, 0.4 V (mA) | Headroom (%) | INL (%) | Function error (%) | Code 0 (mA) | Ripple (%) |
 |---|---|---|---|---|---|---|---|
