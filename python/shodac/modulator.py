@@ -20,9 +20,10 @@ LOW_PA_UPDATES = 3
 
 
 def settled_vint(code, vref_volts, zero_volts):
-    """Integrator output for a held code, used as the starting state, from the level that gives
-    zero current. It includes the pedestal, because a start below the level shift rails the V-to-I
-    amplifier, which then takes several updates to recover at the pedestal current."""
+    """Integrator output for a held code, used as the starting state, from `zero_volts`: FB, the
+    level that gives zero current, in the whole-modulator runs, and VCM in the dnl bench, which reads
+    the DAC's own node. It includes the pedestal, because a start below the level shift rails the
+    V-to-I amplifier, which then takes several updates to recover at the pedestal current."""
     return zero_volts + trim.PEDESTAL_MA * SENSE_OHM * 1e-3 + INTEGRATOR_GAIN * vref_volts * code / 1024
 
 

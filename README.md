@@ -93,7 +93,7 @@ The drawn core alone (`signoff run signoff/core.toml`, same CI run) passed DRC, 
 
 ## Benches
 
-Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm from VDD in parallel, so that the pin takes about 5.1 uA, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. The untrimmed full scale moves one to one with the reference current, so the error before trim is stated for that 5.1 uA. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF, VCM and the level shift FB from an operating point of the bias cell at the run's corner and codes, and VINT and VOUT at FB plus the pedestal), except the start-up bench's power-up run. The command benches are Python (`python/shodac`). The trims of a die are chosen once at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then held at the corner: the first of fullscale, transfer and startup to reach a corner or sample runs the search, and the others read its outcome (`build/signoff/shodac/spec/trim/`, keyed by everything the search reads). The start-up bench runs its power-up and its clock stop as two ngspice runs at once, and the model bench up to three, so that the planted fault on the model row, which signoff reruns two runs at a time, stays short.
+Every bench drives the modulator through the same fixture (`benches/fixture.spice`): the clock through 50 ohm with 200 ps edges, IREF as 5 uA with 10 Mohm from VDD in parallel, so that the pin takes about 5.1 uA, PGND through 50 mohm and 1 nH, the PA model as a 0.4 to 1.0 V source through 0.5 ohm and 1 nH with 20 pF on IOUT, and static pins through 1 kohm. The untrimmed full scale moves one to one with the reference current, so the error before trim is stated for that 5.1 uA. Runs start from a settled state (`.ic` on VINT, VOUT, SUM and VREF, with VREF, VCM and the level shift FB from an operating point of the bias cell at the run's corner and codes, and VINT and VOUT at FB plus the pedestal), except the start-up bench's power-up run, which starts from zero supply. Two benches start otherwise: the dnl bench, which reads the DAC's own node, puts VINT at VCM plus the pedestal, and the settling deck holds one fixed `.ic` (the pedestal level at typical) at every corner and lets its first updates settle before the step. The command benches are Python (`python/shodac`). The trims of a die are chosen once at 27 C and 1.8 V from one transient at the reset codes and a confirming run, then held at the corner: the first of fullscale, transfer and startup to reach a corner or sample runs the search, and the others read its outcome (`build/signoff/shodac/spec/trim/`, keyed by everything the search reads). The start-up bench runs its power-up and its clock stop as two ngspice runs at once, and the model bench up to three, so that the planted fault on the model row, which signoff reruns two runs at a time, stays short.
 
 The minutes below are ngspice minutes of each run of the CI sign-off on commit 758ed1b (the time from each deck's writing to the end of its log, added over a run's decks), with up to eight runs in parallel on eight cores, one ngspice thread each, so they stand for CPU-minutes on a loaded machine. A trim search is counted in the run that made it, so fullscale, transfer and startup show it at some corners and not at others. Each budget allows about 10 % over the slowest run of its bench. The whole `.ci/run` took 66.8 minutes of wall time and 392 CPU-minutes of user time: the spec check of `signoff/shodac.toml` 48.9 minutes and about 404 ngspice minutes, its planted faults 10.6 minutes (two rounds of the model bench), and `signoff/slow_hot.toml` 6.7 minutes. That is over the 60 minutes and over the 330 CPU-minutes that the budgets may add up to. The same `.ci/run` on a clean clone of commit 5bca4f2, which changes only comments and documents, took 25.4 minutes of wall time and 137 CPU-minutes on a machine about 2.9 times faster per thread (spec check 996 s, planted faults 279 s). The time therefore depends on the machine, and the machines that have run this CI differ by up to three times, so the time of the sign-off stays open in `signoff/pending`. The 23 dnl runs at reltol 1e-4 take 134 of the 404 minutes (`doc/design_notes.md`).
 

@@ -254,9 +254,9 @@ The reset switch of CL, two 2 um lvt fingers between the CL top plate and VINTFB
 
 A reset switch four times as wide cleared CL to -0.2 mV, but VINT still bowed by -1.24 % of its span at code 512. These figures come from hand runs of the core with the bias cell, reference buffer and sequencer at reltol 1e-4, VINT averaged over clocks 4 to 10 of the last update of each code. At the default tolerance the same runs scattered by about 0.3 % and could not rank the candidates. In each transfer C2 and CL trade their charge (at code 1023 about 0.84 pC each way), C2's through its transfer switches and the amplifier and CL's through the 4 um switch to SUM, and at this corner that exchange was still moving at the end of the transfer phase (SUM 20 mV off at code 1023, CL top plate 11 mV from SUM). Widening the C2 transfer and bottom-plate switches instead left -0.36 %. A CL-to-SUM switch of 12 um gave -0.055 %, and 16 um gave -0.016 % there, +0.019 % at tt_027C_1v80, +0.045 % at ff_085C_1v98 and -0.28 % at ss_m40C_1v62, where the 4 um switch gave -0.28 % as well. Both CL switches are now 16 um in eight fingers, the transfer phase margin at ff_085C_1v98 moved from 61.6 to 60.6 degrees, and the drawn core stays clean in DRC and LVS.
 
-The wider switch leaves about 4 mV more channel charge on SUM at the end of each transfer, so the offset codes moved 3 to 6 codes down and the error before trim at typical rose to 3.0 %. It also exposed a fault of the benches. They started VINT at VCM plus the pedestal, which now lay below FB. The V-to-I amplifier then started railed and recovered only after several updates, so the 27 C trim run read 0.002 mA at code 0 and the transfer bench 0.22 mA with 0.41 mA peak to peak in its read update at ss_085C_1v62. Runs now start VINT from FB of the bias operating point plus the pedestal, and R_cm is shorter (its last piece 176 um long), which lowers VCM by 4.4 mV at typical and brings the corners back to offset codes 16, 19 and 11 at tt, ss and ff (`signoff sim` of fullscale on the working tree).
+The wider switch leaves about 4 mV more channel charge on SUM at the end of each transfer, so the offset codes moved 3 to 6 codes down and the error before trim at typical rose to 3.0 %. It also exposed a fault of the benches. They started VINT at VCM plus the pedestal, which now lay below FB. The V-to-I amplifier then started railed and recovered only after several updates, so the 27 C trim run read 0.002 mA at code 0 and the transfer bench 0.22 mA with 0.41 mA peak to peak in its read update at ss_085C_1v62. The whole-modulator runs now start VINT from FB of the bias operating point plus the pedestal (the dnl bench, which reads the DAC's own node, still starts it from VCM), and R_cm is shorter (its last piece 176 um long), which lowers VCM by 4.4 mV at typical and brings the corners back to offset codes 16, 19 and 11 at tt, ss and ff (`signoff sim` of fullscale on the working tree).
 
-In the CI run on a clean clone of commit 758ed1b, `signoff/slow_hot.toml` read 19.70 mA at full scale, an INL of 0.036 %, a function error of 1.95 % and 0.059 % of ripple at ss_085C_1v62, and the three signed-off corners kept every row (INL 0.38 % at ss_m40C_1v62 against 0.71 % before, transfer-phase margin 60.6 degrees at ff_085C_1v98, 60.4 degrees on the drawn core alone). The worst DNL sample moved from 0.29 to 0.37 LSB, because the mismatch draws follow the device list of the extracted core, which the new fingers changed.
+In the CI run on a clean clone of commit 758ed1b, `signoff/slow_hot.toml` read 19.70 mA at full scale, an INL of 0.036 %, a function error of 1.95 % and 0.059 % of ripple at ss_085C_1v62, and the three signed-off corners kept every row (INL 0.38 % at ss_m40C_1v62 against 0.71 % before, transfer-phase margin 60.6 degrees at ff_085C_1v98, 60.4 degrees on the drawn core alone). The error before trim at typical read 1.34 %, against 0.31 % before the repair, within its 3 % stretch limit. The worst DNL sample moved from 0.29 to 0.37 LSB, because the mismatch draws follow the device list of the extracted core, which the new fingers changed.
 
 ### Crossings of temperature and supply
 
