@@ -78,9 +78,9 @@ xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 
 * common-mode resistor and offset trim
 * vcm = 5 ua x (r_main + r_trim) + offset code x i_lsb x r_trim, 0.7 mv a step at typical; at code 16
-* that is 299.8 mv at typical, 6.8 mv below the 60 kohm level shift: the whole modulator then gives about
+* that is 305.9 mv at typical, 0.7 mv below the 60 kohm level shift: the whole modulator then gives about
 * the 0.65 ma pedestal at code 16, because the amplifiers and the integrator add their own offsets, most
-* of it the channel charge that the 16 um cl switch leaves on sum at the end of each transfer
+* of it the charge that the transfer switches and their dummy leave on sum at the end of each transfer
 xr_cm0 VCM rc0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm1 rc0 rc1 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm2 rc1 rc2 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
@@ -91,7 +91,7 @@ xr_cm6 rc5 rc6 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the 
 xr_cm7 rc6 rc7 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm8 rc7 rc8 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm9 rc8 rc9 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
-xr_cm10 rc9 cmtrim sky130_fd_pr__res_generic_po w=2 l=176 ; short last piece for 299.8 mv at code 16 at typical, which centres the corners' offset codes on 16
+xr_cm10 rc9 cmtrim sky130_fd_pr__res_generic_po w=2 l=224 ; long last piece for 305.9 mv at code 16 at typical, which centres the corners' offset codes on 16
 xr_trim_cm cmtrim VSS sky130_fd_pr__res_generic_po w=2 l=83.8930 ; 2.08 kohm, 0.65 mv for a 312.5 na lsb (0.7 mv read at typical), so 32 codes span 4 sigma of the 2.6 mv offset
 
 * offset inverters: a set bit turns its source on

@@ -109,7 +109,7 @@ xshare phi2 share_q share_n VDD VSS dac_nand2
 * share switch gates, about 15 ff and 90 ff
 xsharedrive share_n share_on share_on_b VDD VSS dac_drive wn=2 wp=4
 xtransfer phi2 xfer_q transfer_n VDD VSS dac_nand2
-* three nfet gates, 23 um in all, edges near 0.6 ns at ss_085C_1v62
+* three nfet gates, 23 um in all, and the 3 um inverter of the sum dummy; edges near 0.6 ns at ss_085C_1v62
 xtransferbuf transfer_n TRANSFER VDD VSS dac_inv wn=1 wp=2
 xreset phi2 rst_q reset_n VDD VSS dac_nand2
 xresetbuf reset_n RESET VDD VSS dac_inv wn=1 wp=2

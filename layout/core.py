@@ -1104,6 +1104,37 @@ def build():
         top.wire("m3", [(x, y), (x, LONG[net])], 0.3)
         top.via(x, LONG[net], "m3", "m4")
 
+    # sum dummy with its own inverter, left of the cl switches; its strips rise to the sum line in met3
+    dx, dy = switch_x - 9.0, y0
+    part, local = row([("well", "ntap", 0.5, 2.0, "VDD"), (None, "space", 0.4),
+                       ("invp", "p", 2.0, 0.15, ["VDD", "TRANSFER", "TRANSFERB"]), (None, "space", 1.0),
+                       ("invn", "n", 1.0, 0.15, ["TRANSFERB", "TRANSFER", "VSS"]), (None, "space", 0.4),
+                       ("tie", "ptap", 0.5, 2.0, "VSS"), (None, "space", 0.4),
+                       ("dummy", "nlvt", 3.5, 0.15, ["SUM", "TRANSFERB", "SUM", "TRANSFERB", "SUM"])],
+                      {"VDD": 0.3, "VSS": 0.3, "TRANSFERB": 0.8, "SUM": 1.0})
+    top.place(part, dx, dy)
+    dm = moved(local, dx, dy)
+    x, y = dm["bus.SUM.right"]
+    top.via(x, y, "m2", "m3")
+    top.wire("m3", [(x, y), (x, sum_bus[1])], 0.3)
+    for key, trunk in (("bus.VDD", VDD_TRUNK), ("bus.VSS.right", VSS_TRUNK)):
+        x, y = dm[key]
+        top.via(x, y, "m2", "m3")
+        top.wire("m3", [(x, y), (x, sum(trunk) / 2)], 0.3)
+        top.via(x, sum(trunk) / 2, "m3", "m4")
+    for device in ("invp", "invn"):
+        x, y = dm[f"{device}.g0"]
+        top.via(x, y, "m1", "m3")
+        top.wire("m3", [(x, y), (x, LONG["TRANSFER"])], 0.3)
+        top.via(x, LONG["TRANSFER"], "m3", "m4")
+    pads = [dm["dummy.g0"], dm["dummy.g1"]]
+    top.wire("m1", pads, 0.26)
+    x, y = pads[0]
+    top.via(x, y, "m1", "m4")
+    bx, by = dm["bus.TRANSFERB.right"]
+    top.via(bx, by, "m2", "m4")
+    top.wire("m4", [(x, y), (x, y - 0.9), (bx, y - 0.9), (bx, by)], 0.3)
+
     # feedback plates to the transfer switch of the vdac node
     x, y = switches["B"]["bus.T.right"]
     top.wire("m2", [(x, y), (switches["B"]["ground.sd1"][0], y)], 0.32)
