@@ -61,7 +61,7 @@ flow-png: flow
 	GDS=build/flow/results/sky130hd/sequencer/base/6_final.gds PNG=doc/sequencer_routed.png WIDTH=600 klayout -zz -r layout/png.py
 
 signoff: all python
-	for config in signoff/shodac.toml signoff/core.toml signoff/slow_hot.toml; do signoff run $$config || exit 1; done
+	for config in signoff/shodac.toml signoff/core.toml signoff/slow_hot.toml signoff/fast_cold.toml; do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec
