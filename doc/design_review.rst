@@ -127,3 +127,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Breaks fs_current, inl
      - CL switches 16 um, VCM recentred.
      - slow_hot CI on 758ed1b, 19.70 mA, INL 0.036 %
+   * - D3
+     - At ff, -40 C, 1.98 V the transfer switches' VDD-dependent charge on SUM lifted code 0 to 1.014 mA (5.07 %).
+     - Breaks function
+     - 7 um SUM dummy driven from TRANSFER's complement, R_cm recentred.
+     - fast_cold CI on 80e6283, 3.55 %

@@ -58,62 +58,66 @@ The clock must run whenever RESETN is high, because the reference buffer carries
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit 758ed1b (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. The bench feeds IREF as 5 uA with 10 Mohm from VDD in parallel, so the pin takes about 5.1 uA, and the untrimmed full scale moves one to one with the reference current. Every row holds at every corner unless its Where column names one, and every row is met as judged. The start-up peak is judged in its restart run only from the RESETN fall on. The run's start from initial conditions, which it leaves out, peaked at 20.248 mA at ff_085C_1v98, and the bench is still to be mended (`signoff/pending`).
+Every figure comes from `signoff run signoff/shodac.toml` in `.ci/run` on a clean clone of commit 80e6283 (its `spec/table.md`). Transistor figures simulate the whole modulator with the core (dac, integrator, hold) from its extracted layout, capacitance only, and the bias cell, reference buffer and V-to-I converter from their schematics. The corners are tt_027C_1v80, ss_m40C_1v62 (res and cap high) and ff_085C_1v98 (res and cap low), and mismatch samples run at 27 C and 1.8 V with fixed seeds. The bench feeds IREF as 5 uA with 10 Mohm from VDD in parallel, so the pin takes about 5.1 uA, and the untrimmed full scale moves one to one with the reference current. Every row holds at every corner unless its Where column names one, and every row is met as judged. The start-up peak is judged in its restart run only from the RESETN fall on. The run's start from initial conditions, which it leaves out, peaked at 20.157 mA at tt_027C_1v80 (read from the run's saved current), and the bench is still to be mended (`signoff/pending`).
 
 | Characteristic | Limit | Worst | Unit | Where | Range | Source |
 |---|---|---|---|---|---|---|
-| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.2948 | % | tt_027C_1v80 |  | transistors, extracted core |
-| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.8572 | % | ff_085C_1v98 | 2.2191 to 3.8572 | transistors, extracted core |
-| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 19.539 | mA | ss_m40C_1v62 | 19.539 to 20.237 | transistors, extracted core |
-| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 19.866 | mA | tt_027C_1v80 sample 1 | 19.866 to 20.103 | transistors, extracted core |
-| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0463 | % | tt_027C_1v80 | 0.015 to 0.0463 | transistors, extracted core |
-| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.3801 | % | ss_m40C_1v62 | 0.0843 to 0.3801 | transistors, extracted core |
-| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.3679 | LSB | tt_027C_1v80 sample 6 | 0.0102 to 0.3679 | transistors, extracted core |
-| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.1578 | % | ff_085C_1v98 | 0.0283 to 0.1578 | transistors, extracted core |
-| Phase margin of the V-to-I loop with the output array and the PA model | at least 55 | 71.853 | deg | ff_085C_1v98 | 71.853 to 94.115 | transistors, extracted core |
-| Phase margin of the integrator OTA in the transfer phase | at least 55 | 60.604 | deg | ff_085C_1v98 | 60.604 to 72.193 | transistors, extracted core |
+| Whole modulator at typical: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.0201 | % | tt_027C_1v80 |  | transistors, extracted core |
+| Whole modulator at every corner: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.1965 | % | ff_085C_1v98 | 2.9028 to 3.1965 | transistors, extracted core |
+| Full-scale current after trim, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 19.726 | mA | ss_m40C_1v62 | 19.726 to 20.142 | transistors, extracted core |
+| Full-scale current after trim, each mismatch sample trimmed at 27 C | at least 19, at most 21 | 19.765 | mA | tt_027C_1v80 sample 9 | 19.765 to 20.177 | transistors, extracted core |
+| Full-scale current at 0.4 V on the output node against its value at 1.0 V | at most 3 | 0.0447 | % | tt_027C_1v80 | 0.0148 to 0.0447 | transistors, extracted core |
+| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, share of full scale | at most 1 | 0.3913 | % | ss_m40C_1v62 | 0.0433 to 0.3913 | transistors, extracted core |
+| DAC DNL at 10 bits from the one-hot bit weights, worst mismatch sample, extracted core | at most 0.9 | 0.3128 | LSB | tt_027C_1v80 sample 2 | 0.0254 to 0.3128 | transistors, extracted core |
+| Current within 1% of full scale from 1.5 us after a full-scale code step is latched, rising and falling, extracted core | at most 1 | 0.1558 | % | ff_085C_1v98 | 0.0275 to 0.1558 | transistors, extracted core |
+| Phase margin of the V-to-I loop with the output array and the PA model | at least 55 | 71.854 | deg | ff_085C_1v98 | 71.854 to 94.115 | transistors, extracted core |
+| Phase margin of the integrator OTA in the transfer phase | at least 55 | 60.167 | deg | ff_085C_1v98 | 60.167 to 71.728 | transistors, extracted core |
 | Phase margin of the reference buffer with its decoupling capacitor | at least 55 | 94.105 | deg | ss_m40C_1v62 | 94.105 to 95.184 | transistors, extracted core |
-| Supply current at zero code, logic included, from a transient | at most 440 | 392.52 | uA | tt_027C_1v80 |  | transistors, extracted core |
-| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.6836 | % | ss_m40C_1v62 | 0.4637 to 0.6836 | model against the transistors |
-| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 78.12 | dB | tt_027C_1v80 | 78.12 to 78.18 | model (stretch) |
-| Full-scale error before trim at typical | at most 3 | 1.3367 | % | tt_027C_1v80 |  | transistors, extracted core (stretch), IREF about 5.1 uA |
+| Supply current at zero code, logic included, from a transient | at most 440 | 392.6 | uA | tt_027C_1v80 |  | transistors, extracted core |
+| Real-number model against the transistors at codes 128, 320, 512, 704 and 1023, share of full scale | at most 1 | 0.6579 | % | ss_m40C_1v62 | 0.4477 to 0.6579 | model against the transistors |
+| SFDR of a 500 kHz envelope tone up to 2 MHz, on the model | at least 45 | 78.12 | dB | tt_027C_1v80 | 78.12 to 78.17 | model (stretch) |
+| Full-scale error before trim at typical | at most 3 | 1.54 | % | tt_027C_1v80 |  | transistors, extracted core (stretch), IREF about 5.1 uA |
 | Sequencer self-checking testbench around the model: failed checks | at most 0 | 0 |  | tt_027C_1v80 |  | RTL and model, Icarus |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_027C_1v80 |  | RTL and gate netlist, Icarus |
 | Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt_027C_1v80 |  | routed netlist |
 | Sequencer worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.87 | ns | tt_027C_1v80 |  | routed netlist, OpenSTA |
 | Sequencer worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.264 | ns | tt_027C_1v80 |  | routed netlist, OpenSTA |
-| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.253 | mA | ff_085C_1v98 | 19.552 to 20.253 | transistors, extracted core |
-| Time from each RESETN release at code 1023 to within 1% of full scale of the final level, supply ramp of 1 us | at most 3 | 1.8572 | us | ss_m40C_1v62 | 0.8514 to 1.8572 | transistors, extracted core |
-| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 3.6915 | % | tt_027C_1v80 sample 10 | 1.9975 to 3.6915 | transistors, extracted core |
-| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2349 | % | ff_085C_1v98 | 0.0813 to 0.2349 | transistors, extracted core |
-| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0707 | LSB | ff_085C_1v98 | 0.0132 to 0.0707 | transistors, extracted core |
-| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.5403 | MHz | ff_085C_1v98 | 1.5403 to 14.223 | transistors, extracted core |
-| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.566 | deg | ff_085C_1v98 | 73.566 to 90.245 | transistors, extracted core |
+| Largest output current from zero supply with no initial conditions, and after a 1 us clock stop | at most 21 | 20.159 | mA | ff_085C_1v98 | 19.743 to 20.159 | transistors, extracted core |
+| Time from each RESETN release at code 1023 to within 1% of full scale of the final level, supply ramp of 1 us | at most 3 | 1.8309 | us | ss_m40C_1v62 | 0.8514 to 1.8309 | transistors, extracted core |
+| Current at codes 0 and 128 within 5% of full scale of its ideal value, each mismatch sample trimmed at 27 C | at most 5 | 3.6171 | % | tt_027C_1v80 sample 7 | 2.4786 to 3.6171 | transistors, extracted core |
+| Output current peak to peak within one settled update at codes 512 and 1023, share of full scale | at most 1 | 0.2342 | % | ff_085C_1v98 | 0.0817 to 0.2342 | transistors, extracted core |
+| DAC DNL at 10 bits from the one-hot bit weights with mismatch off, extracted core | at most 0.9 | 0.0715 | LSB | ff_085C_1v98 | 0.014 to 0.0715 | transistors, extracted core |
+| Crossover of the V-to-I loop at 0.5, 2 and 20 mA, each at 0.4 V and 1.0 V on the output node | at least 1 | 1.5457 | MHz | ff_085C_1v98 | 1.5457 to 14.223 | transistors, extracted core |
+| Phase margin of the integrator OTA while it tracks, CF alone in feedback and CH on its output | at least 55 | 73.33 | deg | ff_085C_1v98 | 73.33 to 89.841 | transistors, extracted core |
 
 The drawn core alone (`signoff run signoff/core.toml` in the same CI run) passed DRC, LVS and extraction, LVS caught the planted layout fault, and its two rows read as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 60.365 | deg | ff_085C_1v98 | 60.365 | 72.883 | met |
+| Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 59.936 | deg | ff_085C_1v98 | 59.936 | 72.332 | met |
 | Largest difference between the extracted capacitances of the C1 top, vdac and Cd top nodes, vdac less twice its coupling to C1 top | at most 0.3 | 0.0496 | fF | tt_027C_1v80 | 0.0496 | 0.0496 | met |
 
-The same limits hold with slow transistors at 85 C and 1.62 V, res and cap high (`signoff run signoff/slow_hot.toml` in the same CI run, SIGNOFF PASS). At the other crossings of -40 and 85 C with 1.62 and 1.98 V the fullscale and transfer benches, run once on commit 758ed1b (`make crossings`, extracted core, other blocks from their schematics), met every limit but one. At ff_m40C_1v98 code 0 reads 1.014 mA, so the function error is 5.07 % against 5 %, because the pedestal rises by about 0.4 mA from 1.62 to 1.98 V.
+The same limits hold with slow transistors at 85 C and 1.62 V, res and cap high (`signoff run signoff/slow_hot.toml` in the same CI run, SIGNOFF PASS, first table below), and the function limit with fast transistors at -40 C and 1.98 V, res and cap low (`signoff run signoff/fast_cold.toml` in the same CI run, SIGNOFF PASS, second table), where code 0 reads 0.711 mA. At the other crossings of -40 and 85 C with 1.62 and 1.98 V the fullscale and transfer benches, run once on commit f0193b1 (`make crossings`, extracted core, other blocks from their schematics), met every limit, with function errors of 2.58 to 3.55 % and full scale from 19.63 to 20.14 mA. From 1.62 to 1.98 V code 0 rises by 0.03 to 0.14 mA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole modulator, slow and hot at the low supply: every stepped code within 5% of full scale of its ideal current | at most 5 | 1.9547 | % | ss_085C_1v62 | 1.9547 | 1.9547 | met on the schematic |
-| Full-scale current after trim, slow and hot at the low supply, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 19.699 | mA | ss_085C_1v62 | 19.699 | 19.706 | met on the schematic |
-| Full-scale current at 0.4 V on the output node against its value at 1.0 V, slow and hot at the low supply | at most 3 | 0.0318 | % | ss_085C_1v62 | 0.0318 | 0.0318 | met on the schematic |
-| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, slow and hot at the low supply | at most 1 | 0.0363 | % | ss_085C_1v62 | 0.0363 | 0.0363 | met on the schematic |
-| Output current peak to peak within one settled update at codes 512 and 1023, slow and hot at the low supply | at most 1 | 0.0588 | % | ss_085C_1v62 | 0.0466 | 0.0588 | met on the schematic |
+| Whole modulator, slow and hot at the low supply: every stepped code within 5% of full scale of its ideal current | at most 5 | 2.7345 | % | ss_085C_1v62 | 2.7345 | 2.7345 | met on the schematic |
+| Full-scale current after trim, slow and hot at the low supply, output node at 0.4 V and at 1.0 V | at least 19, at most 21 | 19.923 | mA | ss_085C_1v62 | 19.923 | 19.929 | met on the schematic |
+| Full-scale current at 0.4 V on the output node against its value at 1.0 V, slow and hot at the low supply | at most 3 | 0.0312 | % | ss_085C_1v62 | 0.0312 | 0.0312 | met on the schematic |
+| INL at codes 128, 320, 512, 704 and 1023, endpoint fit, slow and hot at the low supply | at most 1 | 0.0434 | % | ss_085C_1v62 | 0.0434 | 0.0434 | met on the schematic |
+| Output current peak to peak within one settled update at codes 512 and 1023, slow and hot at the low supply | at most 1 | 0.0536 | % | ss_085C_1v62 | 0.0468 | 0.0536 | met on the schematic |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole modulator, fast and cold at the high supply: every stepped code within 5% of full scale of its ideal current | at most 5 | 3.5548 | % | ff_m40C_1v98 | 3.5548 | 3.5548 | met on the schematic |
 
 ## Plots
 
-The plots are drawn by `make plots` (`python/shodac/plots.py`) from the run folders of the CI run on commit 758ed1b, extracted core.
+The plots are drawn by `make plots` (`python/shodac/plots.py`) from the run folders of the CI run on commit 80e6283, extracted core.
 
 ![transfer](transfer.png)
 
-The transfer bench's six codes after trim at each corner, and their deviation from the endpoint line. The ss_m40C_1v62 curve bows by 0.38 % of full scale. The model fit finds part of that bow in the integrator, which is slightly nonlinear at that corner.
+The transfer bench's six codes after trim at each corner, and their deviation from the endpoint line. The ss_m40C_1v62 curve bows by 0.39 % of full scale. The model fit finds part of that bow in the integrator, which is slightly nonlinear at that corner.
 
 ![dnl](dnl.png)
 
@@ -125,7 +129,7 @@ The settling bench's step from code 0 to 1023 and back at the reset trim codes. 
 
 ![loop gains](loops.png)
 
-Loop gains of the reference buffer and of the integrator in its transfer and tracking states at tt_027C_1v80, extracted core with the schematic bias cell and buffer, from the pm_refbuf, pm_integrator and pm_tracking runs of the same CI run. The margins are 94.6, 69.9 and 81.1 degrees.
+Loop gains of the reference buffer and of the integrator in its transfer and tracking states at tt_027C_1v80, extracted core with the schematic bias cell and buffer, from the pm_refbuf, pm_integrator and pm_tracking runs of the same CI run. The margins are 94.6, 69.4 and 80.8 degrees.
 
 ## Layout and logic
 
@@ -141,21 +145,21 @@ The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). A self-checki
 
 `model/shodac.sv` is a real-number model of the whole modulator around the sequencer. It converts the bits that the sequencer's enables shift in with the ten measured bit weights, steps the integrator once an update with its pole and gain, holds the output through clocks 11 and 12, and follows the held level with a first-order V-to-I response. The model bench fits every parameter at the run's corner from short block runs (the bias levels and one offset step from operating points, the weights, integrator and hold from one run of the core, the V-to-I gain and zero from a DC sweep and its crossover from an AC run) and compares the model with the whole modulator's transistors at codes 128, 320, 512, 704 and 1023.
 
-The parameters below were fitted at tt_027C_1v80 in the CI run on commit 758ed1b, at the reset trim codes (gain 8, offset 16).
+The parameters below were fitted at tt_027C_1v80 in the CI run on commit 80e6283, at the reset trim codes (gain 8, offset 16).
 
 | Parameter | Fitted | Nominal |
 |---|---|---|
 | vref | 0.7825 V | 0.8 V |
-| vcm | 0.2998 V | 0.3 V |
+| vcm | 0.3059 V | 0.3 V |
 | offset_step | 0.715 mV | 0.65 mV |
 | dac_zero | -0.00576 of VREF | 0 |
-| dac_weight0 to dac_weight9 | 0.000985 to 0.503783 of VREF | 2^k / 1024 |
+| dac_weight0 to dac_weight9 | 0.000985 to 0.503782 of VREF | 2^k / 1024 |
 | int_pole | 0.1919 | 0.2 |
-| int_gain | 0.12311 | 0.125 |
-| int_offset | 10.91 mV | 0 |
+| int_gain | 0.12322 | 0.125 |
+| int_offset | 4.54 mV | 0 |
 | hold_offset | -0.055 mV | 0 |
 | vtoi_gain | 0.1971 A/V | 0.2 A/V |
 | vtoi_zero | 0.30664 V | 0.3 V |
 | vtoi_crossover | 4.77 MHz at 2 mA | |
 
-Two records run on the model with these parameters, outside CI (`make model-linearity`, `make model-tone`; here `python3 -m shodac.model weights`, `linearity` and `tone` on the parameter file and the dnl bench's log at tt_027C_1v80 of that CI run, so the ten weights are the dnl bench's at reltol 1e-4). Over all 1024 codes, each held three updates, the worst INL is 0.021 LSB (at code 224) and the worst DNL 0.013 LSB (from code 255). A 499.5 kHz full-scale tone over 8192 updates gives an SFDR of 83.7 dB up to 2 MHz. Both come from the extracted bit weights and leave out what the model does not hold (the hold's tracking lag, the integrator's nonlinearity at ss_m40C_1v62 and the V-to-I converter's curvature), so the transistor INL in the table above is the figure to design with.
+Two records run on the model with these parameters, outside CI (`make model-linearity`, `make model-tone`; here `python3 -m shodac.model weights`, `linearity` and `tone` on the parameter file and the dnl bench's log at tt_027C_1v80 of that CI run, so the ten weights are the dnl bench's at reltol 1e-4). Over all 1024 codes, each held three updates, the worst INL is 0.021 LSB (at code 240) and the worst DNL 0.014 LSB (from code 255). A 499.5 kHz full-scale tone over 8192 updates gives an SFDR of 83.7 dB up to 2 MHz. Both come from the extracted bit weights and leave out what the model does not hold (the hold's tracking lag, the integrator's nonlinearity at ss_m40C_1v62 and the V-to-I converter's curvature), so the transistor INL in the table above is the figure to design with.

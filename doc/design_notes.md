@@ -274,10 +274,41 @@ After the repair the fullscale and transfer benches were run once at the crossin
 | ff_m40C_1v98 | 8, 11 | 20.22, 20.22 | 0.002 | 0.041 | 5.07 | 1.014 | 0.215 |
 | ff_085C_1v62_rlow | 8, 11 | 19.71, 19.70 | 0.016 | 0.029 | 1.47 | 0.294 | 0.145 |
 
-Every full scale, INL, headroom and ripple figure is within its limit. The function error misses its 5 % limit at ff_m40C_1v98, where code 0 reads 1.014 mA, 5.07 % of full scale against an ideal 0 mA. The pedestal rises with the supply at every process, by about 0.4 mA from 1.62 to 1.98 V, so the 0.65 mA trimmed at 1.8 V leaves little room at 1.98 V. A `signoff sim` of the transfer bench on the circuits of commit cc82baf, before the repair, read 0.949 mA and 4.74 % there (and 0.799 mA at tt_m40C_1v98, 0.523 mA at tt_085C_1v62), so the wider CL switch added about 0.07 mA to a margin that was already thin. The cause of the supply dependence has not been found, and the miss stands in `signoff/pending`.
+Every full scale, INL, headroom and ripple figure is within its limit. The function error misses its 5 % limit at ff_m40C_1v98, where code 0 reads 1.014 mA, 5.07 % of full scale against an ideal 0 mA. The pedestal rises with the supply at every process, by about 0.4 mA from 1.62 to 1.98 V, so the 0.65 mA trimmed at 1.8 V leaves little room at 1.98 V. A `signoff sim` of the transfer bench on the circuits of commit cc82baf, before the repair, read 0.949 mA and 4.74 % there (and 0.799 mA at tt_m40C_1v98, 0.523 mA at tt_085C_1v62), so the wider CL switch added about 0.07 mA to a margin that was already thin. Its cause and repair follow in "Pedestal against the supply" below.
 
 ## Power-up wait and reference current
 
 The power-up rule of 5 us rested on the start-up bench alone, whose supply rises in 1 us. In hand runs of the whole modulator outside CI with a supply that rose in 0.1 us (IREF rising with it, no initial conditions, code 1023 and the corner's trims at the pins, RESETN released 5 us after the supply was up), VREF was still 9 to 15 % below its later value at the release at tt_027C_1v80, ss_m40C_1v62 and ff_085C_1v98, the output sat near 0 mA rather than at its pedestal, and the current then took 3.4 us (tt) and 3.7 us (ss) to stay within 1 % of full scale of its settled level. After the fast ramp the bias currents need about 2.5 us to come up, and VREF, VREFRAW and VCM then settle with time constants near 1 us. With a 5 us ramp the same release settled within 1.2 us at typical. The README, the datasheet and the start-up row now name the 1 us ramp, and say that the output reaches its pedestal with RESETN low only once the references have settled. No circuit was changed.
 
 The bench fixture's 10 Mohm beside the 5 uA source runs from VDD, so IREF is about 5.1 uA in every bench, and the untrimmed full scale follows the reference current one to one. In hand runs at tt_027C_1v80 with TRIM 8 and OFFSET 16, code 1023 read 19.92 mA with the fixture, 19.52 mA (2.4 %) with exactly 5 uA and 19.25 mA (3.75 %, beyond the 3 % stretch limit) with the 10 Mohm returned to VSS. The error before trim is stated for the fixture's current, and the documents say so.
+
+## Pedestal against the supply
+
+`signoff/fast_cold.toml` runs the transfer bench at ff, -40 C and 1.98 V with res and cap low and judges its function row. On the working tree of commit a92a426 it read 5.0726 % (limit 5), code 0 at 1.0145 mA, and stood in `signoff/pending` until the repair.
+
+Cause. The two transfer switches on SUM, the 16 um CL switch and the 4 um C2 bottom-plate switch (lvt, 20 um of gate), leave channel charge and gate feedthrough on SUM as TRANSFER falls, and both follow the gate swing, which is VDD. The offset trim takes that charge out at 1.8 V only. In hand runs of the schematic core alone at ff and -40 C (VCM 0.243 V and VREF 0.66 V from sources, an ideal 5 uA into IB), moving one gate driver at a time onto a fixed 1.8 V rail left 0.47 of the 3.35 mV by which VINT less VCM rose from 1.62 to 1.98 V when it was the TRANSFER driver, 2.81 mV when it was the RESET driver and 3.39 mV when it was the C2 bottom-plate gate. Those runs sampled VINT 20.5 ns into the update, which lies in the reset kick (see attempt 1), so they rank the drivers rather than give the level. The extracted core moved by less than the schematic, 1.37 mV at the same sample.
+
+Fix. An lvt dummy with both ends on SUM, driven by its own inverter from TRANSFER so that it closes only after the switches open, takes charge back from SUM. The switches also draw their channel from the whole transfer network as they close (SUM, CL and C2 in parallel between SUM and VINTFB), and CF keeps a fifth of that, so with an even split at turn-off the charge on SUM cancels at 3/8 of the switches' width rather than half, for the channel and the overlap terms alike.
+
+1. A 5 um dummy, set to null VINT at the sample 20.5 ns into the update in runs of the extracted core alone (0.02 mV from 1.62 to 1.98 V, from 1.37 mV), read 4.14 % at ff_m40C_1v98 in the transfer bench (`signoff sim`, working tree), code 0 at 0.829 mA against 0.578 mA at ff_m40C_1v62. A whole-modulator run of the same code-0 updates at both supplies, with VINT, VCM, VOUT, FB and SENSE saved, put the remaining rise on the integrator: VINT less VCM, averaged over the held update, rose 0.95 mV, VCM less the level shift 0.11 mV and VOUT less VINT 0.01 mV. The sample lay in the reset kick, where VINT swings by 10 to 20 mV. Between the reset and the next transfer, where the hold takes its level, VINT still rose by 0.56 mV.
+2. The width was then set on VINT averaged from 60 to 200 ns into the update, after the reset kick, in runs of the extracted core alone at ff and -40 C: from 1.62 to 1.98 V it rose 1.92 mV with no dummy, 0.56 mV at 5 um, -0.02 mV at 7 um and -0.60 mV at 9 um. The 7 um dummy (two 3.5 um fingers) read 3.55 % at ff_m40C_1v98, code 0 at 0.711 mA against 0.590 mA at 1.62 V, and 3.02, 2.90 and 3.20 % at the signed-off corners and 2.73 % at ss_085C_1v62 (`signoff sim`, working tree).
+
+The dummy lowers the integrator's offset by about 6 mV at 27 C and 1.8 V (10.2 to 3.9 mV at typical in the core-alone runs), so the last piece of R_cm is now 224 um long and VCM reads 305.9 mV at code 16 at typical (299.8 mV before). The trims then chose offset codes 16, 17 and 15 at tt, ss and ff. The drawn core carries the dummy and its inverter (2 um pfet, 1 um nfet) in a row of their own left of the CL switches, the dummy's strips joined to the SUM line in met3 and its gate fed in met4, and it is clean in DRC and LVS.
+
+After the repair the fullscale and transfer benches were run at the same nine crossings (`make crossings` on commit f0193b1, extracted core, bias cell, reference buffer and V-to-I converter from their schematics). Trims were chosen at 27 C and 1.8 V and held.
+
+| Crossing | Gain, offset code | Full scale at 1.0 V, 0.4 V (mA) | Headroom (%) | INL (%) | Function error (%) | Code 0 (mA) | Ripple (%) |
+|---|---|---|---|---|---|---|---|
+| tt_m40C_1v62 | 9, 16 | 19.76, 19.76 | 0.000 | 0.014 | 2.81 | 0.563 | 0.117 |
+| tt_m40C_1v98 | 9, 16 | 19.96, 19.96 | 0.018 | 0.030 | 2.99 | 0.597 | 0.139 |
+| tt_085C_1v62 | 9, 16 | 20.02, 20.02 | 0.002 | 0.120 | 2.58 | 0.517 | 0.087 |
+| tt_085C_1v98 | 9, 16 | 20.14, 20.14 | 0.000 | 0.044 | 3.27 | 0.655 | 0.157 |
+| ss_m40C_1v98 | 9, 17 | 19.95, 19.95 | 0.003 | 0.091 | 3.24 | 0.647 | 0.111 |
+| ss_085C_1v98_rhigh | 9, 17 | 19.98, 19.99 | 0.037 | 0.035 | 3.34 | 0.668 | 0.154 |
+| ff_m40C_1v62 | 8, 15 | 19.63, 19.63 | 0.022 | 0.047 | 2.95 | 0.590 | 0.087 |
+| ff_m40C_1v98 | 8, 15 | 19.89, 19.90 | 0.002 | 0.055 | 3.55 | 0.711 | 0.210 |
+| ff_085C_1v62_rlow | 8, 15 | 20.00, 20.00 | 0.015 | 0.066 | 2.63 | 0.525 | 0.149 |
+
+Every figure is within its limit. From 1.62 to 1.98 V code 0 now rises by 0.03 to 0.14 mA at each process and temperature (the ends that the crossings lack taken from the signed-off corners and ss_085C_1v62 in the runs of attempt 2), against about 0.4 mA before, and the largest function error, 3.55 % at ff_m40C_1v98, is the pedestal there (0.711 mA, 3.55 % of full scale against an ideal 0 mA). The error before trim at the reset codes read 1.54 % at tt, 2.42 % at ss and 0.19 % at ff in these runs.
+
+In the CI run on a clean clone of commit 80e6283 every configuration ended SIGNOFF PASS. `signoff/fast_cold.toml` read 3.55 % (code 0 at 0.711 mA), `signoff/slow_hot.toml` 2.73 % with 19.92 mA at full scale, and the signed-off corners 2.90 to 3.20 %. Against the CI run on commit 758ed1b, the transfer-phase margin at ff_085C_1v98 moved from 60.60 to 60.17 degrees (59.94 on the drawn core alone, from 60.37), the worst INL from 0.38 to 0.39 % (ss_m40C_1v62), the worst DNL sample from 0.37 to 0.31 LSB (the mismatch draws follow the device list, which the three new devices changed), settling from 0.158 to 0.156 %, ripple from 0.235 to 0.234 %, the supply current at code 0 from 392.5 to 392.6 uA, the start-up peak from 20.25 to 20.16 mA, and the error before trim at typical from 1.34 to 1.54 %. The restart run's left-out start peaked at 20.157 mA at tt_027C_1v80, against 20.248 mA before.
