@@ -79,8 +79,9 @@ xmn_sw0 rt0 trimb0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 * common-mode resistor and offset trim
 * vcm = 5 ua x (r_main + r_trim) + offset code x i_lsb x r_trim, 0.7 mv a step at typical; at code 16
 * that is 305.9 mv at typical, 0.7 mv below the 60 kohm level shift: the whole modulator then gives about
-* the 0.65 ma pedestal at code 16, because the amplifiers and the integrator add their own offsets, most
-* of it the charge that the transfer switches and their dummy leave on sum at the end of each transfer
+* the 0.65 ma pedestal at code 16, because the amplifiers and the integrator add their own offsets; the
+* integrator's, about 3.9 mv at typical in runs of the extracted core alone, includes the charge that the transfer
+* switches and their dummy leave on sum at the end of each transfer
 xr_cm0 VCM rc0 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm1 rc0 rc1 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift
 xr_cm2 rc1 rc2 sky130_fd_pr__res_generic_po w=2 l=201.6598 ; same pieces as the level shift

@@ -112,7 +112,7 @@ xclshort cltop RESET VINTFB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 
 * 0.02 mv from 1.62 to 1.98 v at ff and -40 c in runs of the extracted core alone, where none moved it by 1.9 mv
 xsumdummy SUM transferb SUM VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * the dummy's own inverter beside it, so it closes only once the transfer gate has fallen
-xtransferbn transferb TRANSFER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtransferbp transferb TRANSFER VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtransferbn transferb TRANSFER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the transfer buffer, with 7 um of gate to drive against its 26 um
+xtransferbp transferb TRANSFER VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the transfer buffer, with 7 um of gate to drive against its 26 um
 
 .ends integrator
