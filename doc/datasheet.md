@@ -97,7 +97,7 @@ The drawn core alone (`signoff run signoff/core.toml` in the same CI run) passed
 | Phase margin of the integrator OTA in the transfer phase, drawn core alone, bias and reference from bench stand-ins | at least 55 | 59.936 | deg | ff_085C_1v98 | 59.936 | 72.332 | met |
 | Largest difference between the extracted capacitances of the C1 top, vdac and Cd top nodes, vdac less twice its coupling to C1 top | at most 0.3 | 0.0496 | fF | tt_027C_1v80 | 0.0496 | 0.0496 | met |
 
-The same limits hold with slow transistors at 85 C and 1.62 V, res and cap high (`signoff run signoff/slow_hot.toml` in the same CI run, SIGNOFF PASS, first table below), and the function limit with fast transistors at -40 C and 1.98 V, res and cap low (`signoff run signoff/fast_cold.toml` in the same CI run, SIGNOFF PASS, second table), where code 0 reads 0.711 mA. At the other crossings of -40 and 85 C with 1.62 and 1.98 V the fullscale and transfer benches, run once on commit f0193b1 (`make crossings`, extracted core, other blocks from their schematics), met every limit, with function errors of 2.58 to 3.55 % and full scale from 19.63 to 20.14 mA. From 1.62 to 1.98 V code 0 rises by 0.03 to 0.14 mA.
+The same limits hold with slow transistors at 85 C and 1.62 V, res and cap high (`signoff run signoff/slow_hot.toml` in the same CI run, SIGNOFF PASS, first table below), and the function limit with fast transistors at -40 C and 1.98 V, res and cap low (`signoff run signoff/fast_cold.toml` in the same CI run, SIGNOFF PASS, second table), where code 0 reads 0.711 mA. At the other crossings of -40 and 85 C with 1.62 and 1.98 V the fullscale and transfer benches, run once on commit f0193b1 (`make crossings`, extracted core, other blocks from their schematics), met every limit, with function errors of 2.58 to 3.55 % and full scale from 19.63 to 20.14 mA. From 1.62 to 1.98 V code 0 rises by 0.03 to 0.14 mA in these runs and those of the design notes ("Pedestal against the supply").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

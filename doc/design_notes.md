@@ -293,7 +293,7 @@ Fix. An lvt dummy with both ends on SUM, driven by its own inverter from TRANSFE
 1. A 5 um dummy, set to null VINT at the sample 20.5 ns into the update in runs of the extracted core alone (0.02 mV from 1.62 to 1.98 V, from 1.37 mV), read 4.14 % at ff_m40C_1v98 in the transfer bench (`signoff sim`, working tree), code 0 at 0.829 mA against 0.578 mA at ff_m40C_1v62. A whole-modulator run of the same code-0 updates at both supplies, with VINT, VCM, VOUT, FB and SENSE saved, put the remaining rise on the integrator: VINT less VCM, averaged over the held update, rose 0.95 mV, VCM less the level shift 0.11 mV and VOUT less VINT 0.01 mV. The sample lay in the reset kick, where VINT swings by 10 to 20 mV. Between the reset and the next transfer, where the hold takes its level, VINT still rose by 0.56 mV.
 2. The width was then set on VINT averaged from 60 to 200 ns into the update, after the reset kick, in runs of the extracted core alone at ff and -40 C: from 1.62 to 1.98 V it rose 1.92 mV with no dummy, 0.56 mV at 5 um, -0.02 mV at 7 um and -0.60 mV at 9 um. The 7 um dummy (two 3.5 um fingers) read 3.55 % at ff_m40C_1v98, code 0 at 0.711 mA against 0.590 mA at 1.62 V, and 3.02, 2.90 and 3.20 % at the signed-off corners and 2.73 % at ss_085C_1v62 (`signoff sim`, working tree).
 
-The dummy lowers the integrator's offset by about 6 mV at 27 C and 1.8 V (10.2 to 3.9 mV at typical in the core-alone runs), so the last piece of R_cm is now 224 um long and VCM reads 305.9 mV at code 16 at typical (299.8 mV before). The trims then chose offset codes 16, 17 and 15 at tt, ss and ff. The drawn core carries the dummy and its inverter (2 um pfet, 1 um nfet) in a row of their own left of the CL switches, the dummy's strips joined to the SUM line in met3 and its gate fed in met4, and it is clean in DRC and LVS.
+The dummy lowers the integrator's offset by about 6 mV at 27 C and 1.8 V (10.2 to 3.9 mV at typical in the core-alone runs), so the last piece of R_cm is now 224 um long and VCM reads 305.9 mV at code 16 at typical (299.8 mV before). The trims then chose offset codes 16, 17 and 15 at tt, ss and ff. The drawn core carries the dummy and its inverter (2 um pfet, 1 um nfet) in a row of their own left of the CL switches, the dummy's strips joined to the SUM line in met3 and its gate fed in met4, and it is clean in DRC and LVS. Two faults of the first drawing were met on the way. A met2 link from the dummy's SUM bus to the CL row's SUM bus ran through the via stack of that row's substrate tie, and LVS found SUM shorted to VSS; the dummy's strips now rise to the SUM line in met3 instead. The inverter's VDD, VSS and TRANSFERB buses sat 0.15 um apart in height over single-gate devices whose strips lie 0.44 um apart, and KLayout and Magic found met2 spacing below 0.14 um; the buses now sit 0.5 um apart.
 
 After the repair the fullscale and transfer benches were run at the same nine crossings (`make crossings` on commit f0193b1, extracted core, bias cell, reference buffer and V-to-I converter from their schematics). Trims were chosen at 27 C and 1.8 V and held.
 
